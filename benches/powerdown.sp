@@ -1,0 +1,41 @@
+Power-down supply current
+.include ../spice/prolinea.spice
+.include ../spice/leaves.spice
+.include fixture.spice
+.param hl=1 release=0
+.option method=gear reltol=1e-4
+
+* supplies
+vsup vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* en falls at 5 ns, driven low or released through a kit tri-state buffer
+ven en_in 0 pwl(0 {vdd} 5n {vdd} 5.1n {release*vdd})
+vte en_off 0 pwl(0 0 5n 0 5.1n {release*vdd})
+xen en en_in en_off vdrv 0 sg13g2_ebufn_2
+vhl hl_in 0 {hl*vdd}
+xhl hl hl_in vdrv 0 sg13g2_buf_1
+xif if_p if_n emf_p emf_n if_source peak=44.72m
+xlo lo_p lo_n lo_source peak=0.4472
+
+xdut vdd 0 if_p if_n lo_p lo_n rf_p rf_n en hl prolinea
+rload rf_p rf_n 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach range 0 1
+  foreach way 0 1
+    alterparam hl = $range
+    alterparam release = $way
+    reset
+    save i(vsup) v(en)
+    tran 10p 160n 0 5p
+    let idd = -i(vsup)
+    let en_pin = v(en)
+    wrdata pd_{$range}_{$way}.txt idd en_pin
+  end
+end
+.endc
+.end

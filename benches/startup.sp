@@ -1,0 +1,108 @@
+Bias generator start-up
+.include ../build/netlist/bias_gen.spice
+.include ../build/netlist/mixer_ctrl.spice
+.param hl=1
+.param ramp_start=10n ramp_end=110n en_edge=20n
+
+* run 1, supply ramp with en tied to the supply
+vramp vdd_ramp 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vdd})
+xen_buffer_ramp en_ramp vdd_ramp vdd_ramp 0 sg13g2_buf_1
+xhl_buffer_ramp hl_ramp hl_ramp_src vdd_ramp 0 sg13g2_buf_1
+bhl_ramp hl_ramp_src 0 v={hl}*v(vdd_ramp)
+xctrl_ramp en_ramp hl_ramp on_ramp on_n_ramp hi_ramp hi_n_ramp vdd_ramp 0 mixer_ctrl
+xbias_ramp vdd_ramp 0 en_ramp hl_ramp on_ramp on_n_ramp hi_ramp hi_n_ramp vb1_ramp vb2_ramp lob_ramp ibf_ramp bias_gen
+rg1_ramp vb1_ramp g1_ramp 5k
+cg1_ramp g1_ramp 0 3p
+rg2_ramp vb2_ramp g2_ramp 5k
+cg2_ramp g2_ramp 0 3p
+rlob_ramp vdd_ramp lob_meter_ramp 1k
+vlob_ramp lob_meter_ramp lob_ramp 0
+vibf_ramp ibf_ramp ibf_diode_ramp 0
+xmibf_ramp ibf_diode_ramp ibf_diode_ramp 0 0 sg13_lv_nmos w=5u l=0.25u ng=1 m=1
+
+* run 2, en edge with the supply on, 100 ps edges
+vsup vdd 0 {vdd}
+ven en_src 0 pwl(0 0 {en_edge} 0 {en_edge+100p} {vdd})
+vhl hl_src 0 {hl*vdd}
+xen_buffer en en_src vdd 0 sg13g2_buf_1
+xhl_buffer hl hl_src vdd 0 sg13g2_buf_1
+xctrl en hl on on_n hi hi_n vdd 0 mixer_ctrl
+xbias vdd 0 en hl on on_n hi hi_n vb1 vb2 lob ibf bias_gen
+rg1 vb1 g1 5k
+cg1 g1 0 3p
+rg2 vb2 g2 5k
+cg2 g2 0 3p
+rlob vdd lob_meter 1k
+vlob lob_meter lob 0
+vibf ibf ibf_diode 0
+xmibf ibf_diode ibf_diode 0 0 sg13_lv_nmos w=5u l=0.25u ng=1 m=1
+
+.control
+set num_threads=1
+save @n.xbias.xmnref.nsg13_lv_nmos[ids] @n.xbias.xmnv1.nsg13_lv_nmos[ids] @n.xbias.xmnv2.nsg13_lv_nmos[ids] vlob#branch vibf#branch
+save @n.xbias_ramp.xmnref.nsg13_lv_nmos[ids] @n.xbias_ramp.xmnv1.nsg13_lv_nmos[ids] @n.xbias_ramp.xmnv2.nsg13_lv_nmos[ids] vlob_ramp#branch vibf_ramp#branch
+tran 0.1n 500n 0 0.25n
+
+* collect the output currents of both runs
+let ramp_end = 110n
+let en_edge = 20n
+let signals = 10
+let start = vector(signals)
+let start[0] = ramp_end
+let start[1] = ramp_end
+let start[2] = ramp_end
+let start[3] = ramp_end
+let start[4] = ramp_end
+let start[5] = en_edge
+let start[6] = en_edge
+let start[7] = en_edge
+let start[8] = en_edge
+let start[9] = en_edge
+let current0 = @n.xbias_ramp.xmnref.nsg13_lv_nmos[ids]
+let current1 = @n.xbias_ramp.xmnv1.nsg13_lv_nmos[ids]
+let current2 = @n.xbias_ramp.xmnv2.nsg13_lv_nmos[ids]
+let current3 = vlob_ramp#branch
+let current4 = vibf_ramp#branch
+let current5 = @n.xbias.xmnref.nsg13_lv_nmos[ids]
+let current6 = @n.xbias.xmnv1.nsg13_lv_nmos[ids]
+let current7 = @n.xbias.xmnv2.nsg13_lv_nmos[ids]
+let current8 = vlob#branch
+let current9 = vibf#branch
+
+* take each final value late in the run and check that it has stopped moving
+let late = time ge 450n
+let before = (time ge 400n) and (time lt 450n)
+let worst = 0
+let failures = 0
+let index = 0
+while index < signals
+  let settled = mean(current{$&index}*late)/mean(late)
+  let earlier = mean(current{$&index}*before)/mean(before)
+  if abs(settled) < 1e-6
+    echo "startup: output $&index carries no current"
+    let failures = failures + 1
+  end
+  if abs(settled - earlier) > 0.005*abs(settled)
+    echo "startup: output $&index still moving"
+    let failures = failures + 1
+  end
+
+  * last time outside 5% of the final value
+  let outside = abs(current{$&index} - settled) gt 0.05*abs(settled)
+  let last_out = vecmax(time*outside)
+  let delay = (last_out - start[index])*1e9
+  echo "startup: output $&index settles $&delay ns after its edge"
+  if delay > worst
+    let worst = delay
+  end
+  let index = index + 1
+end
+
+if failures = 0
+  let start_ns = worst
+  echo "start_ns = $&start_ns"
+else
+  echo "startup: $&failures checks failed, no start time"
+end
+.endc
+.end

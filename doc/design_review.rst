@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading the specification
+and the plan and working each case by hand. The table keeps every finding with its
+failing case, the fix that the plan now carries and the test or run that covers it.
+A finding whose test is not built yet names the pending entry that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A constant-gm reference left the pair and sink currents at 0.48 to 0.7 of
+       typical at slow_cold and 1.4 to 2.0 at fast_hot, so OP1dB fell to -6.3 to
+       -9.4 dBm and supply power reached 51 mW.
+     - blocker
+     - Temperature-flat reference (PTAT plus CTAT currents over rppd, self-biased,
+       no amplifier); replicas only set gate voltages.
+     - Block bench ``bias`` at the three corners; rows op1db_hl and quad_vce.
+   * - R2
+     - The emitter followers show a negative input conductance above 20 GHz, and the
+       differential load does nothing for common mode, so the tank nodes reached
+       -2.8 mS at 36 GHz in common mode.
+     - blocker
+     - rppd damping from each collector to vdd, a base stopper in each follower and a
+       series RC from each emitter to vss.
+     - Row output_stability, both modes and both ranges.
+   * - R3
+     - At 14 to 30 uA a line the IF DC blocks took 100 to 185 ns to recharge at
+       enable, and a final level taken at 140 ns hid a 50 ns tail.
+     - serious
+     - At least 0.1 mA a bias line at enable, and settling measured against a
+       reference run with en held high, with a drift check on the reference.
+     - Rows enable_time and bias_startup; the settling extractor's tests.
+   * - R4
+     - Low-power gain fell to about -3.4 dB at slow_cold.
+     - serious
+     - Flat currents, the secondary pair kept on in low-power, +1 dB typical target.
+     - Row conversion_gain_lp.
+   * - R5
+     - The 19.2 GHz lower sideband, 8 to 9 dB down, raised the peak collector and load
+       currents by 1.35 to 1.5 times and was left out of the swing budget.
+     - serious
+     - Sinks and Vce sized on the peak of both sidebands; the lower sideband level is
+       printed by the upconv bench for the datasheet.
+     - Rows op1db_hl and quad_vce; ``upconv`` prints lsb_dbm.
+   * - R6
+     - Current-density replicas with a constant-gm current left 12 to 90 % of the
+       primary's gm3 uncancelled at the temperature extremes.
+     - serious
+     - The flat reference of R1.
+     - Block bench ``ds_null`` at every corner under the project's row ds_null_ratio;
+       stretch row oip3_hl (model, pending).
+   * - R7
+     - An undriven en near mid-rail drew about 0.1 mA through a kit inverter with the
+       bias half on, and an unknown en gave unknown controls.
+     - serious
+     - Weak pull-downs on en and hl in the bias generator, hl gated by en, and the
+       unknown-input test defined with en low and hl at 0, 1, x and z.
+     - ``powerdown`` bench with en released through a kit tri-state buffer; row
+       ctrl_bench (pending).
+   * - R8
+     - A clockless decoder has no timed path, so its slack came out infinite or
+       missing, and the stock platform timed at 1.08 and 1.32 V.
+     - minor
+     - Virtual clock on every port, the 1p35V and 1p65V libraries, 5 % derate, and a
+       flow bench that fails when no path is timed.
+     - Row ctrl_slack (pending).
+   * - R9
+     - A sweep sized at typical could end below the 1 dB point where the currents are
+       higher.
+     - minor
+     - The compression sweep steps on until the gain is past 1 dB down, and the
+       extractor fails when it finds no crossing.
+     - Compression extractor tests, including a record with no crossing.
+   * - R10
+     - About 2.2 million whole-circuit time steps fit two cores only at 3 ms a step.
+     - note
+     - A 2 ps step ceiling in the enable bench and no planted fault on enable_time.
+     - CI log and the run times in the README.
+   * - R11
+     - Extracted gain and leakage could miss while every row passed on the schematic
+       core, and nothing asked for DRC or LVS.
+     - serious
+     - ``mixer_core`` gets its layout key in the models configuration and a
+       configuration of kind analog of its own.
+     - Pending entries layout and mixer_core_config until the core is drawn.
+   * - R12
+     - A power-down bench that held en low from the start could find the reference in
+       its zero state and miss the current left running in a frame gap.
+     - serious
+     - en is high with IF and LO on, then driven low, and in a second run released
+       through a tri-state buffer, at hl 0 and 1.
+     - Row powerdown_current from the ``powerdown`` bench.
+   * - R13
+     - Crossing cases kept in a configuration that CI skips could be undone later.
+     - serious
+     - One-off crossing runs outside signoff/, and every failed or mended case as a row
+       in the crossings configuration that CI runs.
+     - Pending entry crossings.
+   * - R14
+     - A command bench that included the leaves ahead of the signed-off netlist
+       simulated the schematic core.
+     - serious
+     - The top includes no leaf; a command bench includes only the signed-off netlist
+       and the top, and fails on a redefinition warning.
+     - Pending entry model.
+   * - R15
+     - LVS does not look at placement, so a quad drawn in a plain row passes every
+       check.
+     - serious
+     - A geometry check of the project's own on the built GDS, with its planted fault.
+     - Pending entries layout and fault_layout.
+   * - R16
+     - A half-current follower fault was caught on transistors without moving the
+       model, and a replica fault moved no binding row.
+     - serious
+     - The project's rows ds_null_ratio and the model's own gain row, each with its
+       planted fault.
+     - Row ds_null_ratio now; the faults are pending.

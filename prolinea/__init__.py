@@ -1,0 +1,1 @@
+"""Prolinea measurement code and system model."""

@@ -1,0 +1,81 @@
+"""Output 1 dB compression from a stepped-power sweep"""
+import argparse
+import os
+import glob
+
+import numpy as np
+
+from . import upconv
+from .waveform import RecordError, column, read_wrdata
+
+
+def one_db_point(pin_dbm, pout_dbm):
+    """Input and output power where the gain has fallen 1 dB below its small-signal value.
+
+    The small-signal gain is the gain at the lowest input step. The sweep must
+    reach past the 1 dB point, otherwise there is no figure.
+    """
+    pin = np.asarray(pin_dbm, dtype=float)
+    pout = np.asarray(pout_dbm, dtype=float)
+    if pin.shape != pout.shape or pin.size < 3:
+        raise RecordError("a sweep needs at least three steps of input and output power")
+    order = np.argsort(pin)
+    pin, pout = pin[order], pout[order]
+    if np.any(np.diff(pin) <= 0):
+        raise RecordError("two steps share one input power")
+    gain = pout - pin
+    target = gain[0] - 1.0
+    below = np.nonzero(gain < target)[0]
+    if below.size == 0:
+        raise RecordError(
+            f"no 1 dB crossing: gain fell only {gain[0] - gain.min():.2f} dB "
+            f"up to {pin[-1]:.1f} dBm in")
+    upper = below[0]
+    lower = upper - 1
+    share = (gain[lower] - target) / (gain[lower] - gain[upper])
+    pin_1db = pin[lower] + share * (pin[upper] - pin[lower])
+    return pin_1db, pin_1db + target, (order[lower], order[upper])
+
+
+def vce_at_point(vce_steps, bracket):
+    """Worst quad collector-emitter voltage of the two steps around the 1 dB point."""
+    return max(vce_steps[bracket[0]], vce_steps[bracket[1]])
+
+
+def quad_vce(record, stop, periods):
+    """Largest collector-emitter voltage of the four quad devices over the window."""
+    time = column(record, "time")
+    start = stop - periods / upconv.IF_HZ
+    keep = time >= start - 1e-15
+    worst = -np.inf
+    for name in ("vce1", "vce2", "vce3", "vce4"):
+        worst = max(worst, float(np.max(column(record, name)[keep])))
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder holding step_*.txt")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    paths = sorted(glob.glob(f"{args.folder}/step_*.txt"))
+    if len(paths) < 3:
+        raise RecordError(f"{args.folder}: {len(paths)} sweep records, need at least three")
+    pin, pout, vce = [], [], []
+    for path in paths:
+        record = read_wrdata(path)
+        figures = upconv.measure(record)
+        pin.append(figures["pin_dbm"])
+        pout.append(figures["pout_dbm"])
+        vce.append(quad_vce(record, record["time"][-1], 4))
+        print(f"step {path.rsplit('/', 1)[-1]}: pin {pin[-1]:.2f} dBm, "
+              f"pout {pout[-1]:.2f} dBm, vce {vce[-1]:.3f} V")
+    pin_1db, pout_1db, bracket = one_db_point(pin, pout)
+    print(f"ip1db_dbm = {pin_1db:.4f}")
+    print(f"op1db_dbm = {pout_1db:.4f}")
+    print(f"vce_max_v = {vce_at_point(vce, bracket):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,5 @@
+"""Enable settling figure"""
+from .settle import enable_main
+
+if __name__ == "__main__":
+    enable_main()
