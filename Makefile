@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p5
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
-.PHONY: all netlist python test clean
+.PHONY: all netlist python test upconv ds-null-plot clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -40,6 +40,23 @@ $(VENV)/done: requirements.txt
 
 test: python
 	$(VENV)/bin/python -m pytest -q tests
+
+# Run the main job: upconversion at the typical corner
+UPCONV_RUN := build/signoff/prolinea.sim.upconv/spec/upconv/typical_hl_1
+upconv: netlist python
+	signoff sim signoff/prolinea.toml upconv --corner typical
+	$(VENV)/bin/python -m prolinea.upconv $(UPCONV_RUN) --plot build/upconv_spectrum.png
+
+# Plot the derivative-superposition null at the three corners
+DS_RUN := build/signoff/prolinea.sim.ds_null/spec/ds_null
+ds-null-plot: netlist python
+	@mkdir -p build/ds_null
+	for corner in slow_cold typical fast_hot; do \
+	  signoff sim signoff/prolinea.toml ds_null --corner $$corner && \
+	  cp $(DS_RUN)/$$corner/ds_null_sweep.dat build/ds_null/$$corner.dat || exit 1; \
+	done
+	$(VENV)/bin/python scripts/plot_ds_null.py slow_cold=build/ds_null/slow_cold.dat \
+	  typical=build/ds_null/typical.dat fast_hot=build/ds_null/fast_hot.dat --out doc/img/ds_null.png
 
 clean:
 	rm -rf build

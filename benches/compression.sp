@@ -23,7 +23,7 @@ rload rf_p rf_n 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let pin = -30
+let pin = -24
 let count = 0
 let gain0 = 0
 let go = 1
@@ -34,7 +34,7 @@ while go > 0
   alterparam ifpeak = $&peak
   reset
   save v(emf_p) v(emf_n) v(rf_p) v(rf_n) v(vdd) i(vsup) v(xdut.outp) v(xdut.outn) v(xdut.xcore.tp) v(xdut.xcore.tn)
-  tran 1p 3n 1.33333333n 1p
+  tran 1p 3n 1.3n 1p
   let emf_if = v(emf_p) - v(emf_n)
   let vout = v(rf_p) - v(rf_n)
   let idd = -i(vsup)

@@ -1,48 +1,48 @@
 Derivative-superposition null of the transconductance pairs
-.param hl=1
 .include ../spice/prolinea.spice
-.include ../build/netlist/mixer_core.spice
-.include ../build/netlist/if_input.spice
-.include ../build/netlist/lo_input.spice
+.include ../spice/leaves.spice
+.include fixture.spice
+.param hl=1
 
-* flat reference currents, scaled by range
-.param scale={0.64 + 0.36*hl}
-.param iprim={162u*scale} isec={98u*scale}
-.param ls1=1n ls2=1n
-
+* supplies
 vsup vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
 
-* gate bias replicas, same L and finger width as the core
-* Their sources and bodies return through vsw, so one source moves every gate by the same step.
-iprim vdd vb1 {iprim}
-xrep1 vb1 vb1 sw sw sg13_lv_nmos w=2u l=0.25u ng=1 m=1
-isec vdd vb2 {isec}
-xrep2 vb2 vb2 sw sw sg13_lv_nmos w=56u l=0.25u ng=28 m=1
+* bias generator and control logic as in the top, en high
+ven en_in 0 {vdd}
+vhl hl_in 0 {hl*vdd}
+xpins en hl en_in hl_in vdrv pin_drivers
+xctrl en hl on on_n hi hi_n vdd 0 mixer_ctrl
+xbias vdd 0 en hl on on_n hi hi_n vb1 vb2 lob ibf bias_gen
+xmbf ibf ibf 0 0 sg13_lv_nmos w=5u l=0.2u ng=1
+
+* one step source moves every gate by the same amount
 vsw sw 0 dc 0
+esw1 vb1s vb1 sw 0 1
+esw2 vb2s vb2 sw 0 1
 
 * IF port with its source resistance, no signal
 rifp if_p 0 50
 rifn if_n 0 50
-xif if_p if_n g1p g1n g2p g2n vb1 vb2 0 if_input
+xif if_p if_n g1p g1n g2p g2n vb1s vb2s 0 if_input
 
-* LO bases at vdd - 0.1 V through lo_input and a 100 uA sink
+* LO bases at vdd - 0.1 V through lo_input and the bias generator's sink
 rlop lo_p 0 50
 rlon lo_n 0 50
 xlo vdd 0 lo_p lo_n lop lon lob lo_input
-ilob lob 0 100u
 
 * core with its tank coils and degeneration coils
 xcore outp outn lop lon g1p g1n g2p g2n s1p s1n s2p s2n 0 mixer_core
-xtankp vdd outp coil l=0.3n freq=24e9 q=12
-xtankn vdd outn coil l=0.3n freq=24e9 q=12
+xtankp vdd outp coil l=0.45n freq=24e9 q=12
+xtankn vdd outn coil l=0.45n freq=24e9 q=12
 vm1p s1p s1pc dc 0
 vm2p s2p s2pc dc 0
-xls1p s1pc 0 coil l={ls1} freq=2.4e9 q=12
-xls2p s2pc 0 coil l={ls2} freq=2.4e9 q=12
-xls1n s1n 0 coil l={ls1} freq=2.4e9 q=12
-xls2n s2n 0 coil l={ls2} freq=2.4e9 q=12
+xls1p s1pc 0 coil l=1n freq=2.4e9 q=12
+xls2p s2pc 0 coil l=1n freq=2.4e9 q=12
+xls1n s1n 0 coil l=1n freq=2.4e9 q=12
+xls2n s2n 0 coil l=1n freq=2.4e9 q=12
 
-.option reltol=1e-9 abstol=1e-15 vntol=1e-10 gmin=1e-15
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 .control
 set num_threads=1

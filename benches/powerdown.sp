@@ -15,8 +15,17 @@ vte en_off 0 pwl(0 0 5n 0 5.1n {release*vdd})
 xen en en_in en_off vdrv 0 sg13g2_ebufn_2
 vhl hl_in 0 {hl*vdd}
 xhl hl hl_in vdrv 0 sg13g2_buf_1
-xif if_p if_n emf_p emf_n if_source peak=44.72m
-xlo lo_p lo_n lo_source peak=0.4472
+
+* IF at -20 dBm and LO at 0 dBm from 100 ohm differential sources, both stopped at a
+* common zero crossing 2 ns after the edge so that the rest of the run takes long steps
+bifp emf_p 0 v = 44.72m*sin(2*pi*2.4e9*time)*(time < 7.0833333n ? 1 : 0)
+bifn emf_n 0 v = -44.72m*sin(2*pi*2.4e9*time)*(time < 7.0833333n ? 1 : 0)
+rifp emf_p if_p 50
+rifn emf_n if_n 50
+blop lo_emf_p 0 v = 0.4472*sin(2*pi*21.6e9*time)*(time < 7.0833333n ? 1 : 0)
+blon lo_emf_n 0 v = -0.4472*sin(2*pi*21.6e9*time)*(time < 7.0833333n ? 1 : 0)
+rlop lo_emf_p lo_p 50
+rlon lo_emf_n lo_n 50
 
 xdut vdd 0 if_p if_n lo_p lo_n rf_p rf_n en hl prolinea
 rload rf_p rf_n 100
@@ -31,7 +40,7 @@ foreach range 0 1
     alterparam release = $way
     reset
     save i(vsup) v(en)
-    tran 10p 160n 0 5p
+    tran 10p 160n
     let idd = -i(vsup)
     let en_pin = v(en)
     wrdata pd_{$range}_{$way}.txt idd en_pin

@@ -1,12 +1,11 @@
 """Output 1 dB compression from a stepped-power sweep"""
 import argparse
-import os
 import glob
 
 import numpy as np
 
 from . import upconv
-from .waveform import RecordError, column, read_wrdata
+from .waveform import RecordError, column, read_wrdata, run_folder
 
 
 def one_db_point(pin_dbm, pout_dbm):
@@ -55,10 +54,7 @@ def quad_vce(record, stop, periods):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder holding step_*.txt")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    args = run_folder(parser, argv)
     paths = sorted(glob.glob(f"{args.folder}/step_*.txt"))
     if len(paths) < 3:
         raise RecordError(f"{args.folder}: {len(paths)} sweep records, need at least three")

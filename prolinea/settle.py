@@ -1,11 +1,10 @@
 """Enable settling and power-down current from transient records"""
 import argparse
-import os
 
 import numpy as np
 
 from .spectrum import BASE_HZ, tone
-from .waveform import RecordError, column, read_wrdata
+from .waveform import RecordError, column, read_wrdata, run_folder
 
 RF_HZ = 24e9
 POINTS = 400
@@ -79,11 +78,8 @@ def settled_mean(time, current, start, parts=4, tolerance=0.05):
 
 def enable_main(argv=None):
     parser = argparse.ArgumentParser(description="Enable edge to RF within 1 dB of final")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder holding enable_ref.txt and enable.txt")
     parser.add_argument("--edge", type=float, required=True, help="en edge time in seconds")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    args = run_folder(parser, argv)
     reference = read_wrdata(f"{args.folder}/enable_ref.txt")
     test = read_wrdata(f"{args.folder}/enable.txt")
     time = column(reference, "time")
@@ -98,12 +94,9 @@ def enable_main(argv=None):
 
 def powerdown_main(argv=None):
     parser = argparse.ArgumentParser(description="Power-down supply current, the largest case")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder holding pd_*.txt")
     parser.add_argument("--edge", type=float, required=True, help="en falling edge time in seconds")
     parser.add_argument("--cases", required=True, help="comma-separated case names")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    args = run_folder(parser, argv)
     worst = -np.inf
     for case in args.cases.split(","):
         record = read_wrdata(f"{args.folder}/pd_{case}.txt")

@@ -1,12 +1,11 @@
 """Conversion gain, sidebands, LO leakage and power from one upconv record"""
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from .spectrum import available_dbm, dbm, tone_at
-from .waveform import RecordError, column, read_wrdata
+from .waveform import RecordError, column, read_wrdata, run_folder
 
 IF_HZ = 2.4e9
 LO_HZ = 21.6e9
@@ -73,11 +72,8 @@ def plot_spectrum(record, path, periods=4):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder holding upconv.txt")
     parser.add_argument("--plot", help="write the output spectrum to this PNG")
-    args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    args = run_folder(parser, argv)
     record = read_wrdata(f"{args.folder}/upconv.txt")
     figures = measure(record)
     for name in ("gain_db", "power_mw", "lsb_dbm", "lo_leak_dbm", "pout_dbm"):

@@ -1,5 +1,6 @@
 """Waveform records written by ngspice wrdata"""
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -49,3 +50,13 @@ def column(record, name):
     if name not in record:
         raise RecordError(f"vector {name} not in record (has {', '.join(sorted(record))})")
     return record[name]
+
+
+def run_folder(parser, argv=None):
+    """Parse arguments whose first is the run folder, which defaults to $SIGNOFF_DIR."""
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    return args

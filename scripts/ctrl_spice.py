@@ -121,7 +121,7 @@ def main():
     instances, aliases = parse_verilog(verilog_path)
     find = resolve_aliases(aliases)
 
-    lines = ["* Mixer control, kit standard cells",
+    lines = ["* Mixer control on kit standard cells, written by scripts/ctrl_spice.py from the Yosys netlist",
              ".subckt mixer_ctrl " + " ".join(PORTS + SUPPLIES)]
     driven = set()
     for index, (cell, name, pins) in enumerate(instances):

@@ -27,9 +27,9 @@ xls1n s1n vss coil l=1n freq=2.4e9 q=12
 xls2p s2p vss coil l=1n freq=2.4e9 q=12
 xls2n s2n vss coil l=1n freq=2.4e9 q=12
 
-* tank, 0.3 nH half coils to the centre tap at vdd (45 ohm at 24 GHz)
-xltp outp vdd coil l=0.3n freq=24e9 q=12
-xltn outn vdd coil l=0.3n freq=24e9 q=12
+* tank, 0.45 nH half coils to the centre tap at vdd (68 ohm at 24 GHz)
+xltp outp vdd coil l=0.45n freq=24e9 q=12
+xltn outn vdd coil l=0.45n freq=24e9 q=12
 xtank vdd vss outp outn lc_load
 xbuf vdd vss outp outn rf_p rf_n ibf ef_buffer
 

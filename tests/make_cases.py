@@ -57,6 +57,16 @@ def compression_cases():
               columns, f"{pin} dBm in, gain {gain} dB")
 
 
+def powerdown_cases():
+    # en falls at 5 ns; the supply current decays to 3 uA in one case and 5 uA in the other
+    time = np.linspace(0.0, 160e-9, 321)
+    for name, floor in (("low", 3e-6), ("high", 5e-6)):
+        idd = np.where(time < 5e-9, 18e-3, floor + 18e-3 * np.exp(-(time - 5e-9) / 4e-9))
+        en_pin = np.where(time < 5e-9, 1.5, 0.0)
+        write(CASES / f"powerdown/pd_{name}.txt", ["time", "idd", "en_pin"], [time, idd, en_pin],
+              f"settles at {floor * 1e6:.0f} uA")
+
+
 def garbled_case():
     text = (CASES / "upconv_known.txt").read_text().splitlines()
     text[40] = text[40].replace("e", "x", 2)
@@ -69,6 +79,8 @@ if __name__ == "__main__":
     parser.add_argument("--out", type=Path, default=CASES)
     CASES = parser.parse_args().out
     (CASES / "compression").mkdir(parents=True, exist_ok=True)
+    (CASES / "powerdown").mkdir(parents=True, exist_ok=True)
     upconv_case()
+    powerdown_cases()
     compression_cases()
     garbled_case()

@@ -163,3 +163,13 @@ def test_still_falling_current_fails():
     current = 3e-6 + 1e-4 * np.exp(-time / 100e-9)
     with pytest.raises(RecordError, match="still falling"):
         settle.settled_mean(time, current, 100e-9)
+
+
+def test_powerdown_takes_the_largest_case_either_way():
+    for cases in ("low,high", "high,low"):
+        result = subprocess.run([sys.executable, "-m", "prolinea.powerdown", str(CASES / "powerdown"),
+                                 "--edge", "5e-9", "--cases", cases],
+                                cwd=ROOT, capture_output=True, text=True, check=True)
+        print(result.stdout)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        assert float(figures["idd_ua"]) == pytest.approx(5.0, abs=0.01)

@@ -8,7 +8,7 @@ T {Emitter follower buffer} -300 -220 0 0 0.4 0.4 {}
 T {Nx = 4: 1.5 mA an emitter at 6 mA keeps fT high, and 0.5 mA at 2 mA still works} -20 -150 0 0 0.2 0.2 {}
 T {100 ohm stoppers: series loss ahead of the negative input resistance above 20 GHz. Larger ones cost buffer gain} 280 -120 0 0 0.2 0.2 {}
 T {490 ohm and about 100 fF to vss: damps common mode, which the 100 ohm load leaves free. A smaller resistor loads the 24 GHz output} 580 -90 0 0 0.2 0.2 {}
-T {60 fingers against 1 at the same finger width, so 6 mA from 100 uA and 2 mA from 33 uA. Short L keeps Vdsat low for the 0.45 V emitter at slow_cold. A longer L cut DIBL little and added drain capacitance} 880 -60 0 0 0.2 0.2 {}
+T {60 fingers against 1 of the same 2 um width at minimum L, so 6 mA from 100 uA and 2 mA from 33 uA. The sink drain capacitance loads the emitter at 24 GHz and set the output compression, so the sink is kept narrow. 120 um still leaves Vdsat below the 0.45 V emitter at slow_cold} 880 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -100 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -80 0 0 {name=p3 lab=outp}
@@ -44,17 +44,17 @@ C {lab_pin.sym} 700 30 0 1 {name=p25 lab=dampn}
 C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 70 0 1 {name=p26 lab=dampn}
 C {lab_pin.sym} 700 130 0 1 {name=p27 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M1 l=0.2u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M1 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=p28 lab=rf_p}
 C {lab_pin.sym} 880 0 0 0 {name=p29 lab=ibf}
 C {lab_pin.sym} 920 30 0 1 {name=p30 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=p31 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 0 0 0 {name=M2 l=0.2u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 0 0 0 {name=M2 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -30 0 1 {name=p32 lab=rf_n}
 C {lab_pin.sym} 1030 0 0 0 {name=p33 lab=ibf}
 C {lab_pin.sym} 1070 30 0 1 {name=p34 lab=vss}
 C {lab_pin.sym} 1070 0 0 1 {name=p35 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=p36 lab=ibf}
 C {lab_pin.sym} 1180 0 0 0 {name=p37 lab=ibf}
 C {lab_pin.sym} 1220 30 0 1 {name=p38 lab=vss}
