@@ -15,7 +15,9 @@ quad (three emitters a device), the wire loads and the follower bases. The half
 coils were raised to 0.45 nH, the cross capacitor cut to about 22 fF and the
 damping resistors raised to about 700 ohm, which gave +5.5 dB at typical and
 +4.6 dB at the worst corner with the least tank conductance still 1.9 mS
-(upconv and stability, all three corners).
+(upconv and stability at the three corners, schematic). The narrower follower
+sinks below moved the tuning again, and the cross capacitor was set to about
+24 fF for the final figures in the README.
 
 Coil model inside a listed cell
 -------------------------------
@@ -33,7 +35,8 @@ With one emitter a device, the quad at 1.25 mA ran in high injection. The emitte
 node rose by 55 mV, which took that much Vds from the primary pair at slow_cold,
 and the primary's gm3 more than doubled through the emitter node, so the
 derivative-superposition null ratio rose to 0.40 to 0.64. Three emitters a device
-keep fT near 230 GHz and the null ratio below 0.08 at every corner (ds_null).
+keep fT near 230 GHz and the null ratio below 0.08 at every corner (ds_null in the
+CI run of the first cut, schematic).
 
 Secondary replica current
 -------------------------
@@ -66,18 +69,30 @@ operating point failed with the very tight tolerances that the bench had used
 for its derivatives. A relative tolerance of 1e-6 converges and keeps the gm3
 stencil well above the solver's noise.
 
+Output compression at slow_cold
+-------------------------------
+
+The first whole-circuit sweep gave an OP1dB of -6.5 dBm at slow_cold, below the
+-6 dBm row (compression, slow_cold, schematic). Probing the gate-to-drain current
+showed the gm stage linear up to the 1 dB point, so the loss was in the quad and
+above all in the followers. Each follower sink was 300 um wide at 0.2 um, and its
+drain capacitance at 24 GHz drew more current from the emitter than the 50 ohm
+load did, so the follower cut off on the falling half cycles. The sink is now
+120 um at minimum length, in 60 fingers of 2 um against the diode's single
+finger of the same width, which also removed a mirror error from unequal finger
+widths. OP1dB at slow_cold rose to -5.0 dBm and the sinks run 5.26, 5.98 and
+6.93 mA at slow_cold, typical and fast_hot (operating points of the upconv deck,
+schematic).
+
 Open at the first cut
 ---------------------
 
 These are known and not yet mended.
 
-- The null does not hold in the low-power range, where the ratio is 0.52 to 0.64,
-  because the primary's gm3 falls faster than the secondary's as both currents
-  scale. The project's null row binds the high-linearity range only, where the
-  linearity figures are specified.
-- At 33 uA the follower mirror's reference sits near weak inversion, and the
-  sinks' output conductance runs them 16 to 37 % above 2 mA in the low-power
-  range. The low-power supply power still meets its row.
-- Output compression is shared by the quad and the followers, whose emitters see
-  the sink's drain capacitance and the damping RC at 24 GHz. The gm stage itself
-  stays linear up to the 1 dB point.
+- The null does not hold in the low-power range. The ds_null bench run with hl=0
+  gives a ratio of 0.34 to 0.48 over the three corners (schematic), because the
+  primary's gm3 falls faster than the secondary's as both currents scale.
+- OP1dB at slow_cold is -5.0 dBm, which meets the row but not the -3 dBm design
+  target. The followers still set it.
+- The tank resonance moves with the cap corner, so the gain in the high-linearity
+  range spreads from +5.1 dB at typical to +4.0 dB at fast_hot.

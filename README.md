@@ -22,7 +22,36 @@ Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no layout is drawn yet), in the CI run of `signoff run signoff/prolinea.toml` on 8 cores that closed the first cut. The worst value over the corners typical, slow_cold and fast_hot is given with where it falls, and the best for comparison. The lower sideband and LO leakage with the typical input come from the same run's upconv bench at the typical corner.
+
+| Row | Limit | Worst | Where | Best |
+|---|---|---|---|---|
+| Upconversion, -20 dBm IF, whole circuit | at least 0 dB | +5.14 dB | typical, hl=1 | |
+| Conversion gain, high-linearity | at least 0 dB | +3.98 dB | fast_hot | +5.14 dB |
+| Conversion gain, low-power | at least -3 dB | -1.49 dB | slow_cold | -0.41 dB |
+| Output P1dB, high-linearity | at least -6 dBm | -4.99 dBm | slow_cold | -0.52 dBm |
+| Quad Vce at the 1 dB point | at most 1.6 V | 1.40 V | slow_cold | 1.39 V |
+| Supply power, high-linearity | at most 30 mW | 26.8 mW | typical | |
+| Supply power, low-power | at most 15 mW | 12.6 mW | typical | |
+| Enable edge to RF within 1 dB | at most 100 ns | 40.0 ns | slow_cold, hl=0 | 19.2 ns |
+| Power-down supply current | at most 10 uA | 3.67 uA | fast_hot, en released, hl=0 | |
+| LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | -34.3 dBm | typical, hl=1, sample 8 | -63.5 dBm |
+| Least tank-node conductance, 1 to 100 GHz | at least 0 mS | 1.98 mS | fast_hot, hl=0, common mode | 2.29 mS |
+| Bias start-up, supply ramp and en edge | at most 100 ns | 54.6 ns | slow_cold | 41.5 ns |
+| Null ratio, gm3 of both pairs against the primary's (own row) | at most 0.3 | 0.071 | fast_hot | 0.0079 |
+| OIP3, two tones, model (stretch) | at least +8 dBm | not measured | | |
+| Model against transistors | within 1 dB | not measured | | |
+| Control logic bench, routing and slack | 0 failures, 0 violations, slack at least 0 | not measured | | |
+
+At the typical corner in the high-linearity range the output carries the lower sideband at -23.3 dBm (8.4 dB below the upper one at -14.9 dBm) and the LO at -54.5 dBm. The rows not measured wait for the Python model and the control logic's bench and flow, and stand in signoff/pending with every other part not built yet.
+
+![Output spectrum at the typical corner, schematic, from make upconv](doc/img/upconv_spectrum.png)
+
+![gm1, gm2 and gm3 of the pairs against the gate step at the three corners, schematic, from make ds-null-plot](doc/img/ds_null.png)
+
+The derivative-superposition null holds in the high-linearity range, where the secondary pair's positive gm3 cancels the primary's negative gm3. In the low-power range it does not hold yet: the ds_null bench run with hl=0 (`signoff sim signoff/prolinea.toml ds_null --at hl=0`, schematic) gives a null ratio of 0.34 to 0.48 over the three corners, which doc/design_notes.rst records.
+
+CI took 8 min 13 s on 8 cores (50 CPU-minutes), of which `signoff run` took 473 s. The longest single run was the enable bench at slow_cold with hl=0, 432 s of one core.
 
 ## Commands
 
