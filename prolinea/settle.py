@@ -3,11 +3,10 @@ import argparse
 
 import numpy as np
 
-from .spectrum import BASE_HZ, tone
+from .spectrum import BASE_HZ, POINTS_PER_WINDOW, resampler, tone
 from .waveform import RecordError, column, read_wrdata, run_folder
 
 RF_HZ = 24e9
-POINTS = 400
 
 
 def envelope(time, signal, start, stop, frequency=RF_HZ):
@@ -22,10 +21,11 @@ def envelope(time, signal, start, stop, frequency=RF_HZ):
     if start < time[0] - 1e-15 or start + count * period > time[-1] + 1e-15:
         raise RecordError("the windows lie outside the record")
     harmonic = int(round(frequency / BASE_HZ))
+    curve = resampler(time, signal)
     ends, amplitudes = [], []
     for index in range(count):
-        grid = start + (index + np.arange(POINTS) / POINTS) * period
-        amplitudes.append(tone(np.interp(grid, time, signal), harmonic))
+        grid = start + (index + np.arange(POINTS_PER_WINDOW) / POINTS_PER_WINDOW) * period
+        amplitudes.append(tone(curve(grid), harmonic))
         ends.append(start + (index + 1) * period)
     return np.array(ends), np.array(amplitudes)
 

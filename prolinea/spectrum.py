@@ -10,6 +10,17 @@ WINDOW_S = 1.0 / BASE_HZ
 POINTS_PER_WINDOW = 400
 
 
+def resampler(time, signal):
+    """Cubic spline through a transient record, for resampling on a uniform grid."""
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise RecordError("time runs backwards")
+
+    # Drop repeated time points, which a transient leaves at breakpoints
+    keep = np.concatenate(([True], step > 0))
+    return CubicSpline(time[keep], signal[keep])
+
+
 def window(time, signal, stop, periods):
     """Resample signal uniformly over the last `periods` base periods before `stop`."""
     start = stop - periods * WINDOW_S
@@ -17,15 +28,9 @@ def window(time, signal, stop, periods):
         raise RecordError(
             f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the record "
             f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
-    step = np.diff(time)
-    if np.any(step < 0):
-        raise RecordError("time runs backwards")
-
-    # Drop repeated time points, which a transient leaves at breakpoints
-    keep = np.concatenate(([True], step > 0))
     count = periods * POINTS_PER_WINDOW
     grid = start + np.arange(count) * (stop - start) / count
-    return grid, CubicSpline(time[keep], signal[keep])(grid)
+    return grid, resampler(time, signal)(grid)
 
 
 def tone(samples, harmonic):
