@@ -34,7 +34,8 @@ Quad in high injection
 With one emitter a device, the quad at 1.25 mA ran in high injection. The emitter
 node rose by 55 mV, which took that much Vds from the primary pair at slow_cold,
 and the primary's gm3 more than doubled through the emitter node, so the
-derivative-superposition null ratio rose to 0.40 to 0.64. Three emitters a device
+derivative-superposition null ratio rose to 0.40 to 0.64 (ds_null block runs
+with one emitter and bench replicas, schematic). Three emitters a device
 keep fT near 230 GHz and the null ratio below 0.08 at every corner (ds_null in the
 CI run of the first cut, schematic).
 
@@ -50,7 +51,7 @@ Reference mirror ratios
 -----------------------
 
 Short output mirrors in weak inversion gave ratio errors of up to 66 % between
-corners. Every mirror of the bias generator now uses 1 um PMOS and 2 um NMOS
+corners (bias bench at the three corners, schematic). Every mirror of the bias generator now uses 1 um PMOS and 2 um NMOS
 fingers at a higher current density.
 
 Netlists built for the wrong kit
@@ -83,6 +84,39 @@ finger of the same width, which also removed a mirror error from unequal finger
 widths. OP1dB at slow_cold rose to -5.0 dBm and the sinks run 5.26, 5.98 and
 6.93 mA at slow_cold, typical and fast_hot (operating points of the upconv deck,
 schematic).
+
+Compression window outside its record
+--------------------------------------
+
+The compression bench first saved each step from 1.3333 ns, and the first saved
+point fell just after the start of the four-period window, so the extractor
+refused every step. The bench now saves from 1.3 ns. The extractor's refusal
+was right, because a window that reaches past the record would be filled by
+extrapolation.
+
+Power-down runs too long
+------------------------
+
+With the IF and LO running through the whole 160 ns power-down transient, each
+of the four cases took about 5 minutes, 20 minutes for the one corner. The IF
+and LO now run with en high and stop at a common zero crossing 2 ns after en
+falls, so the solver can take long steps while the current settles. The four
+cases take 2.5 minutes in all (powerdown, fast_hot, schematic).
+
+Netlists ending in .end
+-----------------------
+
+xschem ends every leaf netlist with an .end line, which would end a deck that
+includes it. The Makefile deletes that line along with uncommenting the
+.subckt line.
+
+Python environment rebuilt over another interpreter
+---------------------------------------------------
+
+Running ``make python`` over an environment made by a different Python broke
+numpy inside it, and a bench's post script failed in the middle of a run.
+The environment is made by /usr/bin/python3 only, and ``make clean`` or removing
+build/venv starts it afresh.
 
 Open at the first cut
 ---------------------
