@@ -51,7 +51,7 @@ At the typical corner in the high-linearity range the output carries the lower s
 
 The derivative-superposition null holds in the high-linearity range, where the secondary pair's positive gm3 cancels the primary's negative gm3. In the low-power range it does not hold yet: the ds_null bench run with hl=0 (`signoff sim signoff/prolinea.toml ds_null --at hl=0`, schematic) gives a null ratio of 0.34 to 0.48 over the three corners, which doc/design_notes.rst records.
 
-CI took 8 min 13 s on 8 cores (50 CPU-minutes), of which `signoff run` took 473 s. The longest single run was the enable bench at slow_cold with hl=0, 432 s of one core.
+CI took 7 min 56 s on 8 cores (49 CPU-minutes), of which `signoff run` took 459 s. The longest single run was the enable bench at slow_cold with hl=0, 393 s of one core.
 
 ## Commands
 
