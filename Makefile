@@ -28,7 +28,8 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # Synthesise the control logic onto kit cells
 build/netlist/mixer_ctrl.spice: rtl/mixer_ctrl.sv scripts/synth_ctrl.ys scripts/ctrl_spice.py
 	@mkdir -p build/synth $(@D)
-	cd build/synth && LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l yosys.log -s $(abspath scripts/synth_ctrl.ys)
+	ln -sf $(LIBERTY) build/synth/liberty.lib
+	cd build/synth && TMPDIR=/tmp yosys -q -l yosys.log -s $(abspath scripts/synth_ctrl.ys)
 	$(PYTHON) scripts/ctrl_spice.py build/synth/mixer_ctrl.v $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
 # Set up the Python environment
