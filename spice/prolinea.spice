@@ -38,10 +38,11 @@ cw_g1p g1p vss 8f
 cw_g1n g1n vss 8f
 cw_g2p g2p vss 8f
 cw_g2n g2n vss 8f
-cw_lop lop vss 10f
-cw_lon lon vss 10f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
+* LO and collector nets carry the quad's cross-wires too
+cw_lop lop vss 18f
+cw_lon lon vss 18f
+cw_outp outp vss 22f
+cw_outn outn vss 22f
 cw_rfp rf_p vss 20f
 cw_rfn rf_n vss 20f
 cw_vb1 vb1 vss 20f
