@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p5
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
-.PHONY: all netlist python test upconv ds-null-plot clean
+.PHONY: all netlist python test upconv ds-null-plot crossings mismatch centroid clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -58,6 +58,21 @@ ds-null-plot: netlist python
 	done
 	$(VENV)/bin/python scripts/plot_ds_null.py slow_cold=build/ds_null/slow_cold.dat \
 	  typical=build/ds_null/typical.dat fast_hot=build/ds_null/fast_hot.dat --out doc/img/ds_null.png
+
+# Run each row's bench once at the crossing corners, outside CI
+JOBS ?= 8
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_low_hot,ss_high_cold
+CROSSING_BENCHES := upconv compression enable powerdown leakage stability startup bias ds_null
+crossings: netlist python
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 1 -j $(JOBS) --out build/crossings
+
+# Run the long mismatch sweeps, outside CI
+mismatch: netlist python
+	signoff sim signoff/prolinea.toml leakage --corner typical --samples 100 \
+	  -j $(JOBS) --out build/mismatch/leakage
+	signoff sim signoff/prolinea.toml compression --corner slow_cold --at hl=1 --samples 20 \
+	  -j $(JOBS) --out build/mismatch/compression
 
 clean:
 	rm -rf build
