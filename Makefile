@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p5
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
-.PHONY: all netlist python test upconv ds-null-plot crossings mismatch centroid clean
+.PHONY: all netlist python test upconv ds-null-plot crossings mismatch layout centroid clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -60,12 +60,13 @@ ds-null-plot: netlist python
 	  typical=build/ds_null/typical.dat fast_hot=build/ds_null/fast_hot.dat --out doc/img/ds_null.png
 
 # Run each row's bench once at the crossing corners, outside CI
+# SCHEMATIC=1 simulates the core's schematic in place of its layout.
 JOBS ?= 8
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_low_hot,ss_high_cold
 CROSSING_BENCHES := upconv compression enable powerdown leakage stability startup bias ds_null
 crossings: netlist python
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  --samples 1 -j $(JOBS) --out build/crossings
+	  --samples 2 -j $(JOBS) $(if $(SCHEMATIC),--schematic) --out build/crossings$(if $(SCHEMATIC),_schematic)
 
 # Run the long mismatch sweeps, outside CI
 mismatch: netlist python
@@ -76,3 +77,28 @@ mismatch: netlist python
 
 clean:
 	rm -rf build
+
+# Draw the core
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/mixer_core.gds doc/img/mixer_core_layout.png
+
+# Make the three-emitter npn13G2 from the kit's PCell
+build/layout/npn13g2_nx3.gds: layout/npn13g2_cell.py
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(abspath $(@D)/tmp) $(KLAYOUT_PYTHON) $< $@
+
+# Draw the core in Magic, then add the centroid marks on TEXT (63/0)
+build/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_marks.py build/layout/npn13g2_nx3.gds
+	rm -f $(@D)/mixer_core_magic.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/mixer_core.tcl) > magic.log 2>&1 < /dev/null
+	@grep '^layout:' $(@D)/magic.log
+	@test -s $(@D)/mixer_core_magic.gds || (echo "magic wrote no GDS, see $(@D)/magic.log" && exit 1)
+	$(KLAYOUT_PYTHON) layout/add_marks.py $(@D)/mixer_core_magic.gds $(@D)/mixer_core_marks.txt $@
+
+doc/img/mixer_core_layout.png: build/layout/mixer_core.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
+
+# Check the common centroids of the drawn core
+centroid: build/layout/mixer_core.gds
+	$(KLAYOUT_PYTHON) scripts/centroid_check.py $<

@@ -1,6 +1,7 @@
 Bias generator currents
 .include ../build/netlist/bias_gen.spice
 .include ../build/netlist/mixer_ctrl.spice
+.include ../build/netlist/ef_buffer.spice
 .param hl=1
 
 * supply, with the block's own supply current measured
@@ -26,13 +27,14 @@ cg2 g2 0 3p
 rlob vdd lob_meter 1k
 vlob lob_meter lob 0
 
-* follower sink diode
+* follower sinks with their diode, bases at vdd and emitters free
 vibf ibf ibf_diode 0
-xmibf ibf_diode ibf_diode 0 0 sg13_lv_nmos w=5u l=0.25u ng=1 m=1
+vfollow vdd vdd_follow 0
+xbuf vdd_follow 0 vdd vdd rf_p rf_n ibf_diode ef_buffer
 
 .control
 set num_threads=1
-save vb1 vb2 @n.xbias.xmnv1.nsg13_lv_nmos[ids] @n.xbias.xmnv2.nsg13_lv_nmos[ids] @n.xbias.xmnref.nsg13_lv_nmos[ids] vblock#branch vlob#branch vibf#branch
+save vb1 vb2 @n.xbias.xmnv1.nsg13_lv_nmos[ids] @n.xbias.xmnv2.nsg13_lv_nmos[ids] @n.xbias.xmnref.nsg13_lv_nmos[ids] vblock#branch vlob#branch vibf#branch vfollow#branch
 tran 0.2n 400n 0 0.25n
 
 * average over the settled tail
@@ -48,6 +50,7 @@ let vb1_avg = mean(ivb1*late)/mean(late)
 let vb2_avg = mean(ivb2*late)/mean(late)
 let lob_avg = mean(ilob*late)/mean(late)
 let ibf_avg = mean(iibf*late)/mean(late)
+let sink_avg = mean(vfollow#branch*late)/mean(late)
 let idd_avg = mean(idd*late)/mean(late)
 let vb1_volt = mean(v(vb1)*late)/mean(late)
 let vb2_volt = mean(v(vb2)*late)/mean(late)
@@ -56,6 +59,7 @@ let i_vb1_ua = vb1_avg*1e6
 let i_vb2_ua = vb2_avg*1e6
 let i_lob_ua = lob_avg*1e6
 let i_ibf_ua = ibf_avg*1e6
+let i_sink_ma = sink_avg*1e3/2
 let vb1_v = vb1_volt
 let vb2_v = vb2_volt
 let idd_ua = idd_avg*1e6
@@ -64,6 +68,7 @@ echo "i_vb1_ua = $&i_vb1_ua"
 echo "i_vb2_ua = $&i_vb2_ua"
 echo "i_lob_ua = $&i_lob_ua"
 echo "i_ibf_ua = $&i_ibf_ua"
+echo "i_sink_ma = $&i_sink_ma"
 echo "vb1_v = $&vb1_v"
 echo "vb2_v = $&vb2_v"
 echo "idd_ua = $&idd_ua"

@@ -4,8 +4,18 @@ Bias generator start-up
 .param hl=1
 .param ramp_start=10n ramp_end=110n en_edge=20n
 
+* follower sinks as drawn in ef_buffer, drains at the supply
+* The followers themselves are left out: their self-heating gives no operating point at zero supply and -40 C.
+.subckt sink_load vdd vss ibf
+xdiode drain ibf vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xseries ibf vdd drain vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xsinkp vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=60 m=1
+xsinkn vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=60 m=1
+.ends sink_load
+
 * run 1, supply ramp with en tied to the supply
-vramp vdd_ramp 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vdd})
+* Start the ramp at 10 mV: from 0 V the cold npn13G2 at zero current gives no operating point beside the steady instance.
+vramp vdd_ramp 0 pwl(0 10m {ramp_start} 10m {ramp_end} {vdd})
 xen_buffer_ramp en_ramp vdd_ramp vdd_ramp 0 sg13g2_buf_1
 xhl_buffer_ramp hl_ramp hl_ramp_src vdd_ramp 0 sg13g2_buf_1
 bhl_ramp hl_ramp_src 0 v={hl}*v(vdd_ramp)
@@ -18,7 +28,7 @@ cg2_ramp g2_ramp 0 3p
 rlob_ramp vdd_ramp lob_meter_ramp 1k
 vlob_ramp lob_meter_ramp lob_ramp 0
 vibf_ramp ibf_ramp ibf_diode_ramp 0
-xmibf_ramp ibf_diode_ramp ibf_diode_ramp 0 0 sg13_lv_nmos w=5u l=0.25u ng=1 m=1
+xsinks_ramp vdd_ramp 0 ibf_diode_ramp sink_load
 
 * run 2, en edge with the supply on, 100 ps edges
 vsup vdd 0 {vdd}
@@ -35,12 +45,27 @@ cg2 g2 0 3p
 rlob vdd lob_meter 1k
 vlob lob_meter lob 0
 vibf ibf ibf_diode 0
-xmibf ibf_diode ibf_diode 0 0 sg13_lv_nmos w=5u l=0.25u ng=1 m=1
+xsinks vdd 0 ibf_diode sink_load
+
+* steady state, supplied and enabled from the start, same loads
+xen_buffer_steady en_steady vdd vdd 0 sg13g2_buf_1
+xhl_buffer_steady hl_steady hl_src vdd 0 sg13g2_buf_1
+xctrl_steady en_steady hl_steady on_steady on_n_steady hi_steady hi_n_steady vdd 0 mixer_ctrl
+xbias_steady vdd 0 en_steady hl_steady on_steady on_n_steady hi_steady hi_n_steady vb1_steady vb2_steady lob_steady ibf_steady bias_gen
+rg1_steady vb1_steady g1_steady 5k
+cg1_steady g1_steady 0 3p
+rg2_steady vb2_steady g2_steady 5k
+cg2_steady g2_steady 0 3p
+rlob_steady vdd lob_meter_steady 1k
+vlob_steady lob_meter_steady lob_steady 0
+vibf_steady ibf_steady ibf_diode_steady 0
+xsinks_steady vdd 0 ibf_diode_steady sink_load
 
 .control
 set num_threads=1
 save @n.xbias.xmnref.nsg13_lv_nmos[ids] @n.xbias.xmnv1.nsg13_lv_nmos[ids] @n.xbias.xmnv2.nsg13_lv_nmos[ids] vlob#branch vibf#branch
 save @n.xbias_ramp.xmnref.nsg13_lv_nmos[ids] @n.xbias_ramp.xmnv1.nsg13_lv_nmos[ids] @n.xbias_ramp.xmnv2.nsg13_lv_nmos[ids] vlob_ramp#branch vibf_ramp#branch
+save @n.xbias_steady.xmnref.nsg13_lv_nmos[ids] @n.xbias_steady.xmnv1.nsg13_lv_nmos[ids] @n.xbias_steady.xmnv2.nsg13_lv_nmos[ids] vlob_steady#branch vibf_steady#branch
 tran 0.1n 500n 0 0.25n
 
 * collect the output currents of both runs
@@ -68,6 +93,11 @@ let current6 = @n.xbias.xmnv1.nsg13_lv_nmos[ids]
 let current7 = @n.xbias.xmnv2.nsg13_lv_nmos[ids]
 let current8 = vlob#branch
 let current9 = vibf#branch
+let steady0 = @n.xbias_steady.xmnref.nsg13_lv_nmos[ids]
+let steady1 = @n.xbias_steady.xmnv1.nsg13_lv_nmos[ids]
+let steady2 = @n.xbias_steady.xmnv2.nsg13_lv_nmos[ids]
+let steady3 = vlob_steady#branch
+let steady4 = vibf_steady#branch
 
 * take each final value late in the run and check that it has stopped moving
 let late = time ge 450n
@@ -85,6 +115,21 @@ while index < signals
   if abs(settled - earlier) > 0.005*abs(settled)
     echo "startup: output $&index still moving"
     let failures = failures + 1
+  end
+
+  * compare with the same output of the steady instance
+  let output = index - 5*floor(index/5)
+  let expected = mean(steady{$&output}*late)/mean(late)
+  if abs(expected) < 1e-6
+    echo "startup: steady output $&output carries no current"
+    let failures = failures + 1
+  else
+    let ratio = settled/expected
+    echo "startup: output $&index settles at $&ratio of the steady state"
+    if abs(ratio - 1) > 0.1
+      echo "startup: output $&index misses the steady state by more than 10 %"
+      let failures = failures + 1
+    end
   end
 
   * last time outside 5% of the final value

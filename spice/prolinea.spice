@@ -38,7 +38,7 @@ cw_g1p g1p vss 8f
 cw_g1n g1n vss 8f
 cw_g2p g2p vss 8f
 cw_g2n g2n vss 8f
-* LO and collector nets carry the quad's cross-wires too
+* LO and collector routes between blocks, the values the tank is tuned with
 cw_lop lop vss 18f
 cw_lon lon vss 18f
 cw_outp outp vss 22f

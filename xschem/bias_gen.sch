@@ -104,13 +104,13 @@ C {lab_pin.sym} 1460 570 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 1460 600 0 1 {name=l156 lab=vdd}
 T {flat PMOS diode} 1380 645 0 0 0.2 0.2 {}
 T {Outputs} 0 780 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPV1A w=34u l=1u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPV1A w=40u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l157 lab=vb1}
 C {lab_pin.sym} -20 900 0 0 {name=l158 lab=pref}
 C {lab_pin.sym} 20 870 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 20 900 0 1 {name=l160 lab=vdd}
-T {low-power share, at least 0.1 mA at slow_cold to recharge the IF DC blocks} -60 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 900 0 0 {name=MPV1B w=16u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low-power share, 20 of 25 fingers: 2 mA a side keeps the primary gm3 up to the secondary's} -60 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 900 0 0 {name=MPV1B w=10u l=1u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 930 0 1 {name=l161 lab=v1s}
 C {lab_pin.sym} 340 900 0 0 {name=l162 lab=pref}
 C {lab_pin.sym} 380 870 0 1 {name=l163 lab=vdd}
@@ -134,50 +134,85 @@ C {lab_pin.sym} 1420 900 0 0 {name=l174 lab=on_n}
 C {lab_pin.sym} 1460 930 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1460 900 0 1 {name=l176 lab=vss}
 T {power-down clamp} 1380 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MPV2A w=34u l=1u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 930 0 1 {name=l177 lab=vb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MPV2A w=76u l=1u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 1 {name=l177 lab=vbe2}
 C {lab_pin.sym} 1780 900 0 0 {name=l178 lab=pref}
 C {lab_pin.sym} 1820 870 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1820 900 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 900 0 0 {name=MPV2B w=16u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sink current plus about 55 uA for the diode} 1740 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 900 0 0 {name=MPV2B w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 930 0 1 {name=l181 lab=v2s}
 C {lab_pin.sym} 2140 900 0 0 {name=l182 lab=pref}
 C {lab_pin.sym} 2180 870 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 2180 900 0 1 {name=l184 lab=vdd}
+T {matches MNV2B, so the diode current stays in both ranges} 2100 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 900 0 0 {name=MPV2S w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 930 0 1 {name=l185 lab=vb2}
+C {lab_pin.sym} 2540 930 0 1 {name=l185 lab=vbe2}
 C {lab_pin.sym} 2500 900 0 0 {name=l186 lab=hi_n}
 C {lab_pin.sym} 2540 870 0 1 {name=l187 lab=v2s}
 C {lab_pin.sym} 2540 900 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 900 0 0 {name=MNV2 w=92u l=0.25u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 870 0 1 {name=l189 lab=vb2}
-C {lab_pin.sym} 2860 900 0 0 {name=l190 lab=vb2}
+C {sg13g2_pr/npn13G2.sym} 2880 900 0 0 {name=QV2 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 2900 870 0 1 {name=l189 lab=vbe2}
+C {lab_pin.sym} 2860 900 0 0 {name=l190 lab=vbe2}
 C {lab_pin.sym} 2900 930 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 2900 900 0 1 {name=l192 lab=vss}
-T {secondary pair at its current density, 3.6 uA a finger} 2820 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3240 900 0 0 {name=MNV2D w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3260 870 0 1 {name=l193 lab=vb2}
-C {lab_pin.sym} 3220 900 0 0 {name=l194 lab=on_n}
-C {lab_pin.sym} 3260 930 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 3260 900 0 1 {name=l196 lab=vss}
+T {The secondary gate sits at this Vbe less 0.39 V (0.37 V in low-power), which falls 0.9 mV/K and hardly moves with process. A replica at a flat current cannot hold the null: it leaves the gate about 65 mV too high at slow_hot and as much too low at fast_cold} 2820 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=RV2 w=2e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 870 0 1 {name=l301 lab=vbe2}
+C {lab_pin.sym} 3600 930 0 1 {name=l302 lab=vb2}
+T {1.9 kohm, the drop is a ratio of rppd and holds over res corners} 3540 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 900 0 0 {name=MNV2 w=30u l=1u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 870 0 1 {name=l303 lab=vb2}
+C {lab_pin.sym} 3940 900 0 0 {name=l304 lab=n2r}
+C {lab_pin.sym} 3980 930 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 3980 900 0 1 {name=l306 lab=vss}
+T {flat sink, 15 fingers of MNV2R, about 195 uA} 3900 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 900 0 0 {name=MNV2B w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 870 0 1 {name=l307 lab=v2k}
+C {lab_pin.sym} 4300 900 0 0 {name=l308 lab=n2r}
+C {lab_pin.sym} 4340 930 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 4340 900 0 1 {name=l310 lab=vss}
+T {high-linearity extra, 25 mV more drop for the larger primary gm3} 4260 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4680 900 0 0 {name=MNV2S w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4700 870 0 1 {name=l311 lab=vb2}
+C {lab_pin.sym} 4660 900 0 0 {name=l312 lab=hi}
+C {lab_pin.sym} 4700 930 0 1 {name=l313 lab=v2k}
+C {lab_pin.sym} 4700 900 0 1 {name=l314 lab=vss}
+T {range switch} 4620 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 900 0 0 {name=MNV2D w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 870 0 1 {name=l193 lab=vb2}
+C {lab_pin.sym} 5020 900 0 0 {name=l194 lab=on_n}
+C {lab_pin.sym} 5060 930 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 5060 900 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 900 0 0 {name=MPV2R w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 930 0 1 {name=l315 lab=n2r}
+C {lab_pin.sym} 5380 900 0 0 {name=l316 lab=pref}
+C {lab_pin.sym} 5420 870 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 5420 900 0 1 {name=l318 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5760 900 0 0 {name=MNV2R w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5780 870 0 1 {name=l319 lab=n2r}
+C {lab_pin.sym} 5740 900 0 0 {name=l320 lab=n2r}
+C {lab_pin.sym} 5780 930 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} 5780 900 0 1 {name=l322 lab=vss}
+T {Sink diode at low density: the reference diode's 0.8 V gate would leave the sink in triode at 0.3 V} 5700 945 0 0 0.2 0.2 {}
 T {Sinks} 0 1080 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPIA w=10u l=1u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPIA w=40u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l197 lab=ibf}
 C {lab_pin.sym} -20 1200 0 0 {name=l198 lab=pref}
 C {lab_pin.sym} 20 1170 0 1 {name=l199 lab=vdd}
 C {lab_pin.sym} 20 1200 0 1 {name=l200 lab=vdd}
-T {5 of 16 fingers for 33 uA in low-power} -60 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1200 0 0 {name=MPIB w=22u l=1u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 of 61 fingers, 133 uA in low-power and 400 uA in all, 100 uA a sink diode finger} -60 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1200 0 0 {name=MPIB w=82u l=1u ng=41 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1230 0 1 {name=l201 lab=ibs}
 C {lab_pin.sym} 340 1200 0 0 {name=l202 lab=pref}
 C {lab_pin.sym} 380 1170 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 380 1200 0 1 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPIS w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPIS w=16u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1230 0 1 {name=l205 lab=ibf}
 C {lab_pin.sym} 700 1200 0 0 {name=l206 lab=hi_n}
 C {lab_pin.sym} 740 1170 0 1 {name=l207 lab=ibs}
 C {lab_pin.sym} 740 1200 0 1 {name=l208 lab=vdd}
-T {range switch, small drop at 70 uA} 660 1245 0 0 0.2 0.2 {}
+T {range switch, small drop at 270 uA} 660 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1200 0 0 {name=MNID w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 1 {name=l209 lab=ibf}
 C {lab_pin.sym} 1060 1200 0 0 {name=l210 lab=on_n}

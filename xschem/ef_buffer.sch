@@ -8,7 +8,9 @@ T {Emitter follower buffer} -300 -220 0 0 0.4 0.4 {}
 T {Nx = 4: 1.5 mA an emitter at 6 mA keeps fT high, and 0.5 mA at 2 mA still works} -20 -150 0 0 0.2 0.2 {}
 T {100 ohm stoppers: series loss ahead of the negative input resistance above 20 GHz. Larger ones cost buffer gain} 280 -120 0 0 0.2 0.2 {}
 T {490 ohm and about 100 fF to vss: damps common mode, which the 100 ohm load leaves free. A smaller resistor loads the 24 GHz output} 580 -90 0 0 0.2 0.2 {}
-T {60 fingers against 1 of the same 2 um width at minimum L, so 6 mA from 100 uA and 2 mA from 33 uA. The sink drain capacitance loads the emitter at 24 GHz and set the output compression, so the sink is kept narrow. 120 um still leaves Vdsat below the 0.45 V emitter at slow_cold} 880 -60 0 0 0.2 0.2 {}
+T {Each sink is 60 fingers of 2/0.13 um against the diode's 4 identical fingers, so 6 mA from 400 uA and 2 mA from 133 uA, and the diode's threshold spread is half a single finger's. The sink drain capacitance loads the emitter at 24 GHz and set the output compression, so the width stays at 120 um. Keep L at minimum: the sinks enter triode at the emitter troughs, and at 0.3 um OP1dB fell 0.5 dB at slow_cold and the common-mode tank conductance 0.5 mS at fast_cold} 880 -60 0 0 0.2 0.2 {}
+T {Draw the sinks, the diode and the series device as one row of 2/0.13 um fingers: two dummies at each end, the fingers of M1 and M2 interleaved, and the four diode fingers with the two series fingers at the centre} 880 -200 0 0 0.2 0.2 {}
+T {Series device with its gate at vdd: it holds the diode's drain near the emitter level at slow_cold, where OP1dB binds, and the sinks there carry their share within 1 %. At the fast corners the drain stays below the emitter, and at fast_hot the sinks run 10 % high in high-linearity and 23 % in low-power} 1180 120 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -100 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -80 0 0 {name=p3 lab=outp}
@@ -54,8 +56,24 @@ C {lab_pin.sym} 1070 -30 0 1 {name=p32 lab=rf_n}
 C {lab_pin.sym} 1030 0 0 0 {name=p33 lab=ibf}
 C {lab_pin.sym} 1070 30 0 1 {name=p34 lab=vss}
 C {lab_pin.sym} 1070 0 0 1 {name=p35 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=p36 lab=ibf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=p36 lab=diode_drain}
 C {lab_pin.sym} 1180 0 0 0 {name=p37 lab=ibf}
 C {lab_pin.sym} 1220 30 0 1 {name=p38 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=p39 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 -30 0 1 {name=p40 lab=ibf}
+C {lab_pin.sym} 1330 0 0 0 {name=p41 lab=vdd}
+C {lab_pin.sym} 1370 30 0 1 {name=p42 lab=diode_drain}
+C {lab_pin.sym} 1370 0 0 1 {name=p43 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=p44 lab=vss}
+C {lab_pin.sym} 1480 0 0 0 {name=p45 lab=vss}
+C {lab_pin.sym} 1520 30 0 1 {name=p46 lab=vss}
+C {lab_pin.sym} 1520 0 0 1 {name=p47 lab=vss}
+T {end dummies} 1460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 -30 0 1 {name=p48 lab=vss}
+C {lab_pin.sym} 1630 0 0 0 {name=p49 lab=vss}
+C {lab_pin.sym} 1670 30 0 1 {name=p50 lab=vss}
+C {lab_pin.sym} 1670 0 0 1 {name=p51 lab=vss}

@@ -23,10 +23,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2 w=25.6e-6 l=25.6e-6 model=cap_cm
 C {lab_pin.sym} 300 170 0 1 {name=l5 lab=lo_n}
 C {lab_pin.sym} 300 230 0 1 {name=l6 lab=lon}
 T {1 pF, 7 ohm at 21.6 GHz} 360 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=1e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 600 30 0 1 {name=l8 lab=lob}
-T {1 kohm, 100 uA sink sets delta to 0.1 V} 660 -20 0 0 0.2 0.2 {}
+T {0.71 kohm, 100 uA sink sets delta to 0.07 V, which keeps the quad Vce at fast_cold within 1.5 V} 660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R3 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l9 lab=lob}
 C {lab_pin.sym} 900 30 0 1 {name=l10 lab=lop}

@@ -65,11 +65,3 @@ C {lab_pin.sym} 880 -400 0 0 {name=l30 lab=lon}
 C {lab_pin.sym} 920 -370 0 1 {name=l31 lab=tn}
 C {lab_pin.sym} 920 -400 0 1 {name=l32 lab=vss}
 T {three emitters keep fT near 230 GHz at 1.25 mA and out of high injection, which buys 55 mV of primary Vds at slow_cold} 960 -420 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CWTP m=1 value=12f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 -30 0 1 {name=l33 lab=tp}
-C {lab_pin.sym} 1200 30 0 1 {name=l34 lab=vss}
-T {wire-load estimate, common emitter: 40 um of Metal2 over both pair arrays and the quad emitters, to be removed once the layout is extracted} 1240 -20 0 0 0.2 0.2 {}
-C {capa.sym} 1200 200 0 0 {name=CWTN m=1 value=12f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 170 0 1 {name=l35 lab=tn}
-C {lab_pin.sym} 1200 230 0 1 {name=l36 lab=vss}
-T {wire-load estimate, as on tp} 1240 180 0 0 0.2 0.2 {}
