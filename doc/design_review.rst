@@ -90,7 +90,9 @@ A finding whose test is not built yet names the pending entry that holds it open
      - serious
      - ``mixer_core`` gets its layout key in the models configuration and a
        configuration of kind analog of its own.
-     - Pending entries layout and mixer_core_config until the core is drawn.
+     - The configuration of kind analog for the core (DRC, LVS and row
+       conversion_gain_hl on the extracted core) and the layout key in the models
+       configuration, so every row that simulates the core simulates it extracted.
    * - R12
      - A power-down bench that held en low from the start could find the reference in
        its zero state and miss the current left running in a frame gap.
@@ -103,24 +105,73 @@ A finding whose test is not built yet names the pending entry that holds it open
      - serious
      - One-off crossing runs outside signoff/, and every failed or mended case as a row
        in the crossings configuration that CI runs.
-     - Pending entry crossings.
+     - ``make crossings`` and the crossing rows in the configuration that CI runs
+       (see the crossings report).
    * - R14
      - A command bench that included the leaves ahead of the signed-off netlist
        simulated the schematic core.
      - serious
      - The top includes no leaf; a command bench includes only the signed-off netlist
        and the top, and fails on a redefinition warning.
-     - Pending entry model.
+     - Pending entry model (the model bench is not built yet).
    * - R15
      - LVS does not look at placement, so a quad drawn in a plain row passes every
        check.
      - serious
      - A geometry check of the project's own on the built GDS, with its planted fault.
-     - Pending entries layout and fault_layout.
+     - The centroid check on the built GDS in CI, its known-answer layouts, and the
+       planted fault quad_out_of_centroid.
    * - R16
      - A half-current follower fault was caught on transistors without moving the
        model, and a replica fault moved no binding row.
      - serious
      - The project's rows ds_null_ratio and the model's own gain row, each with its
        planted fault.
-     - Row ds_null_ratio now; the faults are pending.
+     - Row ds_null_ratio in both ranges with the planted fault
+       secondary_reference_density; the model's gain row and its fault are
+       pending with the model.
+   * - R17
+     - The gain and null corner, slow and hot at low supply, was not among the
+       three corners. There the first cut gave -3.53 dB of low-power gain and a null
+       ratio of 0.376.
+     - blocker
+     - Corner slow_hot. Tank retuned and damped to a loaded Q near 5.5, low-power
+       primary current raised to 2.0 mA a side, and the secondary gate taken from
+       a Vbe less a flat I·R drop in place of its replica.
+     - Every row at slow_hot, and ds_null_ratio in both ranges.
+   * - R18
+     - The quad Vce corner, fast and cold at high supply, was not among the three,
+       with 1.50 V at the 1 dB point and a null ratio of 0.33.
+     - serious
+     - Corner fast_cold. LO base offset cut from 0.10 to 0.07 V.
+     - Rows quad_vce and ds_null_ratio at fast_cold.
+   * - R19
+     - One minimum-size diode set both follower sinks, and a 15 mV offset on it took
+       OP1dB at slow_cold below -6 dBm.
+     - serious
+     - A four-finger diode of the sink fingers in the sink row with dummies, its
+       drain brought near the emitter level by a series device.
+     - Row op1db_mismatch_hl, five fixed-seed samples at slow_cold, and
+       ``make mismatch``.
+   * - R20
+     - The flat-current claim of R1 was guarded by no row, so CI never ran the bias
+       bench.
+     - serious
+     - Rows bounding the primary replica, secondary gate reference and follower
+       sink currents to 0.85 to 1.2 of typical in both ranges.
+     - Rows bias_primary_hl, bias_primary_lp, bias_secondary_hl,
+       bias_secondary_lp, bias_sink_hl and bias_sink_lp.
+   * - R21
+     - The start-up check passed any settled current above 1 uA.
+     - serious
+     - Each settled current is compared with an instance enabled from the start,
+       within 10 %.
+     - Row bias_startup.
+   * - R22
+     - About 6 fF of unbalanced LO-to-collector coupling reaches -20 dBm of leakage
+       once drawn, and the core's inner nets had no wire-load estimate.
+     - serious
+     - Wire-load estimates on the common emitters before drawing, point-symmetric
+       quad wiring, and balanced common-emitter buses.
+     - Row lo_leakage on the extracted core; the extracted coupling capacitances
+       in the design notes.
