@@ -1,0 +1,111 @@
+Crossing corners and mismatch
+=============================
+
+The five signed-off corners pair slow MOS with slow passives and HBT, and fast with
+fast. You can run each row's bench once at the crossings that they leave out with
+``make crossings``, which uses the configuration crossings/crossings.toml outside
+signoff/. Every figure here comes from the runs of 2026-12-22 on the tree of this
+release: once with the core's schematic (``make crossings SCHEMATIC=1``, every
+bench but enable) and once with the extracted core (``make crossings``). Rows that
+the specification sets at the typical or the fast hot corner alone are shown for
+information.
+
+Crossing corners
+----------------
+
+============  =======  ======  =============  ======================
+Corner        MOS      vdd     Temperature    res, cap, hbt
+============  =======  ======  =============  ======================
+ss_bcs_cold   ss       1.43 V  -40 C          bcs
+ss_bcs_hot    ss       1.43 V  105 C          bcs
+ff_wcs_cold   ff       1.58 V  -40 C          wcs
+ff_wcs_hot    ff       1.58 V  105 C          wcs
+ff_low_hot    ff       1.43 V  105 C          bcs
+ss_high_cold  ss       1.58 V  -40 C          wcs
+============  =======  ======  =============  ======================
+
+Results, extracted core
+-----------------------
+
+Gain is from the upconv bench, OP1dB and Vce from the compression bench, the
+conductance from the stability bench (least of both modes), the null from the
+ds_null bench, and enable from the enable bench. Each cell gives the high-linearity
+figure first and the low-power one second where the row has both.
+
+============  ==============  ========  ======  ===========  ==========  ==========  =========
+Corner        Gain (dB)       OP1dB     Vce     Conductance  Null ratio  Enable      Start-up
+============  ==============  ========  ======  ===========  ==========  ==========  =========
+ss_bcs_cold   +7.94 / +3.93   -0.45     1.573   0.71 / 0.52  0.34 / 0.26 27.5 / 26.3 55.5 ns
+ss_bcs_hot    +4.80 / +1.62   -1.16     1.353   1.09 / 0.95  0.18 / 0.16 33.3 / 34.2 63.4 ns
+ff_wcs_cold   +7.57 / +3.15   -4.13     1.411   1.26 / 1.03  0.23 / 0.21 32.9 / 24.2 44.4 ns
+ff_wcs_hot    +2.64 / -0.24   -4.86     1.252   1.77 / 1.55  0.18 / 0.05 30.8 / 28.8 48.8 ns
+ff_low_hot    +5.90 / +2.74   -1.62     1.319   1.17 / 1.01  0.22 / 0.16 26.7 / 25.8 51.6 ns
+ss_high_cold  +6.01 / +1.98   -2.91     1.499   1.28 / 1.07  0.41 / 0.33 31.7 / 30.0 54.2 ns
+============  ==============  ========  ======  ===========  ==========  ==========  =========
+
+OP1dB is in dBm, Vce in V at the 1 dB point, the conductance in mS and the enable
+time in ns. Over two fixed-seed samples at each crossing the LO leakage was -30.9 dBm
+at worst (ff_wcs_cold, high-linearity). The power-down current was 3.70 uA at
+ff_wcs_hot and 3.36 uA at ff_low_hot.
+
+Cases kept
+----------
+
+These cases failed or came near their limit, and each stands as a row at its own
+corner in the crossings configuration that CI runs.
+
+- The null misses at the two slow cold crossings, 0.34 at ss_bcs_cold and 0.41 at
+  ss_high_cold in the high-linearity range (0.26 and 0.33 in low-power). At both the
+  secondary pair over-cancels. At ss_high_cold the primary's larger Vds lowers its
+  gm3 by about a fifth against slow_cold, and at ss_bcs_cold the low-resistance
+  corner raises the primary current to 2.73 mA. A shift of the secondary gate alone
+  trades these against fast_cold, so the gate reference's temperature slope has to
+  change. Both rows stand in signoff/pending, not mended yet.
+- The least tank-node conductance at ss_bcs_cold fell from 1.32 mS on the schematic
+  to 0.52 mS with the extracted core, the least of every run. It still meets the
+  specification and is kept as a row.
+- In the schematic pass, the second leakage sample at ss_bcs_hot in low-power lost
+  its operating point (timestep too small). The extracted pass and the crossings
+  configuration measured it at -38.8 dBm. It is kept as a row.
+
+Cases not measured
+------------------
+
+- The power-down extractor refused the four cold or slow crossings, because the
+  current was still falling at the end of the record (60 to 300 nA and falling). The
+  specification sets the power-down current at the fast corner and 105 C, which
+  ff_wcs_hot and ff_low_hot cover.
+- The schematic pass did not run the enable bench. Its figures come from the
+  extracted pass only.
+- ``--samples 2`` also started mismatch runs of the enable and power-down benches,
+  which carry no samples in any row. Those runs were stopped to save time and gave no
+  figure.
+
+Supply power at ss_bcs_hot was 31.4 mW in high-linearity and 15.4 mW in low-power,
+above the typical-corner limits of 30 and 15 mW, because the low-resistance corner
+raises every bias current by about 17 %. The specification sets supply power at the
+typical corner only.
+
+Mismatch sweeps
+---------------
+
+``make mismatch`` runs the leakage bench over 100 fixed-seed samples at the typical
+corner in both ranges, and the compression bench over 20 samples at slow_cold in
+the high-linearity range, both with the extracted core.
+
+==================  =======  ==============  ============  =========  ==================
+Sweep               Samples  Worst           Where         Median     Standard deviation
+==================  =======  ==============  ============  =========  ==================
+Leakage, hl=1       100      -23.7 dBm       sample 17     -36.3 dBm  6.8 dB
+Leakage, hl=0       100      -26.6 dBm       sample 17     -41.3 dBm  7.6 dB
+OP1dB, slow_cold     20       -4.70 dBm       sample 19     -3.49 dBm  0.43 dB
+==================  =======  ==============  ============  =========  ==================
+
+Fourteen of the 100 high-linearity leakage samples lie above -30 dBm, and five of
+the low-power ones.
+
+The worst leakage sample meets the specification's -20 dBm with 3.7 dB to spare,
+far less than the ten samples of the signed-off row suggest. The worst OP1dB sample
+at slow_cold meets the specification's -6 dBm with 1.3 dB to spare, against -3.58 dBm
+with no mismatch. Its spread comes from
+the quad's and the pairs' mismatch, not from the drawn coupling, which is balanced.
