@@ -48,13 +48,13 @@ upconv: netlist python
 	signoff sim signoff/prolinea.toml upconv --corner typical
 	$(VENV)/bin/python -m prolinea.upconv $(UPCONV_RUN) --plot build/upconv_spectrum.png
 
-# Plot the derivative-superposition null at the three corners
+# Plot the derivative-superposition null at three corners, high-linearity
 DS_RUN := build/signoff/prolinea.sim.ds_null/spec/ds_null
-ds-null-plot: netlist python
+ds-null-plot: netlist python layout
 	@mkdir -p build/ds_null
 	for corner in slow_cold typical fast_hot; do \
-	  signoff sim signoff/prolinea.toml ds_null --corner $$corner && \
-	  cp $(DS_RUN)/$$corner/ds_null_sweep.dat build/ds_null/$$corner.dat || exit 1; \
+	  signoff sim signoff/prolinea.toml ds_null --corner $$corner --at hl=1 && \
+	  cp $(DS_RUN)/$${corner}_hl_1.0/ds_null_sweep.dat build/ds_null/$$corner.dat || exit 1; \
 	done
 	$(VENV)/bin/python scripts/plot_ds_null.py slow_cold=build/ds_null/slow_cold.dat \
 	  typical=build/ds_null/typical.dat fast_hot=build/ds_null/fast_hot.dat --out doc/img/ds_null.png

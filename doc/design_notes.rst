@@ -227,3 +227,13 @@ Net        lop       lon
 outp       0.261 fF  0.261 fF
 outn       0.316 fF  0.316 fF
 =========  ========  ========
+
+Tank tuned low by the extracted core
+------------------------------------
+
+The extracted core loads the collectors more than the wire-load estimates did, so
+the tank sits lower than on the schematic. At slow_hot the high-linearity gain fell
+from +2.15 dB on the schematic to +1.18 dB, and the low-power gain from -1.37 to
+-1.89 dB, while at fast_cold it rose to +9.9 dB (upconv, extracted core, runs of
+this release). Every gain row is still met. The cross capacitor is not retuned yet,
+so the gain spread over the corners is larger than the plan's budget.

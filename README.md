@@ -1,6 +1,6 @@
 # Prolinea
 
-Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives a 100 ohm differential load. The transconductance stage uses improved derivative superposition: a primary MOS pair in strong inversion and a secondary pair in moderate inversion, each with its own source-degeneration coil, sized so that their third-order transconductance cancels. An npn13G2 quad takes the LO, a 24 GHz LC tank centre-tapped to the supply loads it, and npn13G2 emitter followers drive the output. A temperature-flat bias generator and small control logic serve the duty-cycled radar frames.
+Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives a 100 ohm differential load. The transconductance stage uses improved derivative superposition: a primary MOS pair in strong inversion and a secondary pair in moderate inversion, each with its own source-degeneration coil, sized so that their third-order transconductance cancels. An npn13G2 quad takes the LO, a 24 GHz LC tank centre-tapped to the supply loads it, and npn13G2 emitter followers drive the output. A temperature-flat bias generator and small control logic serve the duty-cycled radar frames. The core, both pairs and the quad, is drawn in common centroid and signed off extracted.
 
 ```
  if_p/n ──> if_input ──> mixer_core ─────────────> tank ──> ef_buffer ──> rf_p/n
@@ -22,36 +22,44 @@ Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the CI run of `signoff run signoff/prolinea.toml` on 8 cores that closed the first cut. The worst value over the corners typical, slow_cold and fast_hot is given with where it falls, and the best for comparison. The lower sideband and LO leakage with the typical input come from the same run's upconv bench at the typical corner.
+The figures below come from the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, enable, powerdown, leakage, stability) and the ds_null bench use the extracted mixer_core, from its drawn layout, with every other block as its schematic. The bias and startup benches simulate the bias generator and control logic alone, from their schematics. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes no longer list mixer_core among the cells simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
 
-| Row | Limit | Worst | Where | Best |
-|---|---|---|---|---|
-| Upconversion, -20 dBm IF, whole circuit | at least 0 dB | +5.14 dB | typical, hl=1 | |
-| Conversion gain, high-linearity | at least 0 dB | +3.98 dB | fast_hot | +5.14 dB |
-| Conversion gain, low-power | at least -3 dB | -1.49 dB | slow_cold | -0.41 dB |
-| Output P1dB, high-linearity | at least -6 dBm | -4.99 dBm | slow_cold | -0.52 dBm |
-| Quad Vce at the 1 dB point | at most 1.6 V | 1.40 V | slow_cold | 1.39 V |
-| Supply power, high-linearity | at most 30 mW | 26.8 mW | typical | |
-| Supply power, low-power | at most 15 mW | 12.6 mW | typical | |
-| Enable edge to RF within 1 dB | at most 100 ns | 40.0 ns | slow_cold, hl=0 | 19.2 ns |
-| Power-down supply current | at most 10 uA | 3.67 uA | fast_hot, en released, hl=0 | |
-| LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | -34.3 dBm | typical, hl=1, sample 8 | -63.5 dBm |
-| Least tank-node conductance, 1 to 100 GHz | at least 0 mS | 1.98 mS | fast_hot, hl=0, common mode | 2.29 mS |
-| Bias start-up, supply ramp and en edge | at most 100 ns | 54.6 ns | slow_cold | 41.5 ns |
-| Null ratio, gm3 of both pairs against the primary's (own row) | at most 0.3 | 0.071 | fast_hot | 0.0079 |
-| OIP3, two tones, model (stretch) | at least +8 dBm | not measured | | |
-| Model against transistors | within 1 dB | not measured | | |
-| Control logic bench, routing and slack | 0 failures, 0 violations, slack at least 0 | not measured | | |
+| Row | Limit | Source | Worst | Where | Best |
+|---|---|---|---|---|---|
+| Upconversion, -20 dBm IF, whole circuit | at least 0 dB | extracted core | +6.58 dB | typical, hl=1 | |
+| Conversion gain, high-linearity | at least 0 dB | extracted core | +1.18 dB | slow_hot | +9.92 dB |
+| Conversion gain, low-power | at least -3 dB | extracted core | -1.89 dB | slow_hot | +5.77 dB |
+| Output P1dB, high-linearity | at least -6 dBm | extracted core | -4.74 dBm | slow_hot | -0.79 dBm |
+| Quad Vce at the 1 dB point | at most 1.6 V | extracted core | 1.567 V | fast_cold | 1.274 V |
+| Supply power, high-linearity | at most 30 mW | extracted core | 27.98 mW | typical | |
+| Supply power, low-power | at most 15 mW | extracted core | 14.26 mW | typical | |
+| Enable edge to RF within 1 dB | at most 100 ns | extracted core | 42.1 ns | slow_hot, hl=0 | 18.8 ns |
+| Power-down supply current | at most 10 uA | extracted core | 3.74 uA | fast_hot | |
+| LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | extracted core | -25.1 dBm | typical, hl=1, sample 9 | -51.0 dBm |
+| Least tank-node conductance, 1 to 100 GHz | at least 0 mS | extracted core | 0.475 mS | fast_cold, hl=0 | 1.79 mS |
+| Bias start-up, supply ramp and en edge | at most 100 ns | schematic | 64.6 ns | slow_hot | 43.3 ns |
+| Null ratio, gm3 of both pairs against the primary's (own row, hl 0 and 1) | at most 0.3 | extracted core | 0.218 | slow_cold, hl=0 | 0.0005 |
+| OP1dB, high-linearity, 5 mismatch samples (own row) | at least -6 dBm | extracted core | -4.25 dBm | slow_cold, sample 5 | -3.33 dBm |
+| Primary replica current (own rows, hl=1 and hl=0) | 0.85 to 1.2 of typical | schematic | 153.6 and 123.3 uA | slow_hot | |
+| Secondary gate reference sink current (own rows) | 0.85 to 1.2 of typical | schematic | 176.1 and 177.6 uA | slow_hot | |
+| Follower-sink diode current (own rows) | 0.85 to 1.2 of typical | schematic | 374.4 and 124.0 uA | slow_hot | |
+| OIP3, two tones, model (stretch) | at least +8 dBm | model | not measured | | |
+| Model against transistors | within 1 dB | model | not measured | | |
+| Control logic bench, routing and slack | 0 failures, 0 violations, slack at least 0 | logic | not measured | | |
 
-At the typical corner in the high-linearity range the output carries the lower sideband at -23.3 dBm (8.4 dB below the upper one at -14.9 dBm) and the LO at -54.5 dBm. The rows not measured wait for the Python model and the control logic's bench and flow, and stand in signoff/pending with every other part not built yet.
+All twelve locked transistor rows are met at every corner. The same run's `signoff run signoff/mixer_core.toml` ends SIGNOFF PASS: mixer_core is clean in the kit's DRC deck, matches its schematic in LVS, and gives at least +1.18 dB of high-linearity gain extracted at every corner, and its planted layout fault is caught by the centroid check. The faults check of signoff/prolinea.toml catches the planted secondary-reference fault through the null row. `signoff run signoff/crossings.toml` ends SIGNOFF OPEN, with the null missed at two slow cold crossings (doc/crossings.rst). At the typical corner in the high-linearity range the output carries the lower sideband at -20.9 dBm and the LO at -54.1 dBm (upconv, extracted core, the run of `make upconv` that drew the spectrum below).
 
-![Output spectrum at the typical corner, schematic, from make upconv](doc/img/upconv_spectrum.png)
+![Output spectrum at the typical corner, extracted core, from make upconv](doc/img/upconv_spectrum.png)
 
-![gm1, gm2 and gm3 of the pairs against the gate step at the three corners, schematic, from make ds-null-plot](doc/img/ds_null.png)
+![gm1, gm2 and gm3 of the pairs against the gate step at three corners, high-linearity, extracted core, from make ds-null-plot](doc/img/ds_null.png)
 
-The derivative-superposition null holds in the high-linearity range, where the secondary pair's positive gm3 cancels the primary's negative gm3. In the low-power range it does not hold yet: the ds_null bench run with hl=0 (`signoff sim signoff/prolinea.toml ds_null --at hl=0`, schematic) gives a null ratio of 0.34 to 0.48 over the three corners, which doc/design_notes.rst records.
+![mixer_core layout, from make layout](doc/img/mixer_core_layout.png)
 
-CI took 7 min 56 s on 8 cores (49 CPU-minutes), of which `signoff run` took 459 s. The longest single run was the enable bench at slow_cold with hl=0, 393 s of one core.
+The core is 44.5 by 36 um. The primary and secondary pairs are rows of single-finger units interdigitated in common centroid with dummies at both ends, and the quad is two by two with the outp devices Q1 and Q4 on one diagonal. Its LO and collector wiring is point-symmetric about the quad's centre, so each collector net couples to both LO nets alike (0.261 fF to outp and 0.316 fF to outn from each, `signoff extract`).
+
+The derivative-superposition null holds in both ranges at the five corners, with the secondary gate taken from a Vbe less a flat I·R drop (doc/design_notes.rst). Extraction moved the tank lower than on the schematic, so the high-linearity gain at slow_hot fell from +2.15 dB to +1.18 dB, and the tank's least conductance at fast_cold from 1.10 to 0.48 mS. Both still meet their rows. The rows not measured wait for the Python model and the control logic's bench and flow, and stand in signoff/pending with every other part not built yet.
+
+CI took 20 min 25 s on 8 cores, of which `signoff run signoff/prolinea.toml` took 1176 s, signoff/mixer_core.toml 17 s and signoff/crossings.toml 15 s. The longest single run was the enable bench at slow_cold with hl=0, about 636 s of one core (from its run folder's file times), a little above the plan's ten minutes a run.
 
 ## Commands
 
