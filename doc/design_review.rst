@@ -175,3 +175,31 @@ A finding whose test is not built yet names the pending entry that holds it open
        quad wiring, and balanced common-emitter buses.
      - Row lo_leakage on the extracted core; the extracted coupling capacitances
        in the design notes.
+   * - C1
+     - At the slow cold crossings the secondary pair over-cancels the primary's gm3:
+       null ratio 0.34 at ss_bcs_cold and 0.41 at ss_high_cold, high-linearity
+       (``make crossings``).
+     - serious
+     - None yet. A shift of the secondary gate alone trades these against
+       fast_cold, so the gate reference's temperature slope has to change.
+     - Rows ds_null_ratio_ss_bcs_cold and ds_null_ratio_ss_high_cold in the
+       crossings configuration, pending as misses.
+   * - C2
+     - The least tank-node conductance at ss_bcs_cold fell from 1.32 to 0.52 mS
+       with the extracted core (``make crossings``).
+     - minor
+     - None needed, the row is met. Kept so that a later cut in damping shows.
+     - Row output_stability_ss_bcs_cold in the crossings configuration.
+   * - C3
+     - One leakage sample at ss_bcs_hot in low-power lost its operating point on the
+       schematic core (``make crossings SCHEMATIC=1``).
+     - minor
+     - None. The extracted core converges there, at -38.8 dBm.
+     - Row lo_leakage_ss_bcs_hot in the crossings configuration.
+   * - C4
+     - At the four slow or cold crossings the power-down current was still falling
+       at the end of the record, so the extractor gave no figure.
+     - note
+     - None. The specification sets power-down current at the fast corner and
+       105 C, which two crossings and the signed-off corner cover.
+     - Row powerdown_current at fast_hot; the crossings report.
