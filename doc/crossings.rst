@@ -32,16 +32,16 @@ conductance from the stability bench (least of both modes), the null from the
 ds_null bench, and enable from the enable bench. Each cell gives the high-linearity
 figure first and the low-power one second where the row has both.
 
-============  ==============  ========  ======  ===========  ==========  ==========  =========
-Corner        Gain (dB)       OP1dB     Vce     Conductance  Null ratio  Enable      Start-up
-============  ==============  ========  ======  ===========  ==========  ==========  =========
-ss_bcs_cold   +7.94 / +3.93   -0.45     1.573   0.71 / 0.52  0.34 / 0.26 27.5 / 26.3 55.5 ns
-ss_bcs_hot    +4.80 / +1.62   -1.16     1.353   1.09 / 0.95  0.18 / 0.16 33.3 / 34.2 63.4 ns
-ff_wcs_cold   +7.57 / +3.15   -4.13     1.411   1.26 / 1.03  0.23 / 0.21 32.9 / 24.2 44.4 ns
-ff_wcs_hot    +2.64 / -0.24   -4.86     1.252   1.77 / 1.55  0.18 / 0.05 30.8 / 28.8 48.8 ns
-ff_low_hot    +5.90 / +2.74   -1.62     1.319   1.17 / 1.01  0.22 / 0.16 26.7 / 25.8 51.6 ns
-ss_high_cold  +6.01 / +1.98   -2.91     1.499   1.28 / 1.07  0.41 / 0.33 31.7 / 30.0 54.2 ns
-============  ==============  ========  ======  ===========  ==========  ==========  =========
+============  =============  =====  =====  ===========  ===========  ===========  ========
+Corner        Gain (dB)      OP1dB  Vce    Conductance  Null ratio   Enable       Start-up
+============  =============  =====  =====  ===========  ===========  ===========  ========
+ss_bcs_cold   +7.94 / +3.93  -0.45  1.573  0.71 / 0.52  0.34 / 0.26  27.5 / 26.3  55.5 ns
+ss_bcs_hot    +4.80 / +1.62  -1.16  1.353  1.09 / 0.95  0.18 / 0.16  33.3 / 34.2  63.4 ns
+ff_wcs_cold   +7.57 / +3.15  -4.13  1.411  1.26 / 1.03  0.23 / 0.21  32.9 / 24.2  44.4 ns
+ff_wcs_hot    +2.64 / -0.24  -4.86  1.252  1.77 / 1.55  0.18 / 0.05  30.8 / 28.8  48.8 ns
+ff_low_hot    +5.90 / +2.74  -1.62  1.319  1.17 / 1.01  0.22 / 0.16  26.7 / 25.8  51.6 ns
+ss_high_cold  +6.01 / +1.98  -2.91  1.499  1.28 / 1.07  0.41 / 0.33  31.7 / 30.0  54.2 ns
+============  =============  =====  =====  ===========  ===========  ===========  ========
 
 OP1dB is in dBm, Vce in V at the 1 dB point, the conductance in mS and the enable
 time in ns. Over two fixed-seed samples at each crossing the LO leakage was -30.9 dBm

@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading the specification
-and the plan and working each case by hand. The table keeps every finding with its
-failing case, the fix that the plan now carries and the test or run that covers it.
+and the plan and working each case by hand. The first cut was reviewed again by
+reading its netlists and benches and simulating its schematic at corners and with
+offsets outside the three it was signed off at (R17 to R22). The cases that failed
+or came near a limit at the crossing corners follow as C1 to C4. The table keeps
+every finding with its failing case, the fix and the test or run that covers it.
 A finding whose test is not built yet names the pending entry that holds it open.
 
 .. list-table::
