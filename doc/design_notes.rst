@@ -237,3 +237,19 @@ from +2.15 dB on the schematic to +1.18 dB, and the low-power gain from -1.37 to
 -1.89 dB, while at fast_cold it rose to +9.9 dB (upconv, extracted core, runs of
 this release). Every gain row is still met. The cross capacitor is not retuned yet,
 so the gain spread over the corners is larger than the plan's budget.
+
+Null plot reading stale run folders
+-----------------------------------
+
+Once the null row ran in both ranges, signoff named each ds_null run folder by its
+corner and range (slow_cold_hl_1.0), and ``make ds-null-plot`` failed on the
+missing folder named by the corner alone. The target now runs the bench with
+hl=1 and reads the folder of that range.
+
+Crossing runs with one sample
+-----------------------------
+
+signoff takes ``--samples`` of 0 or at least 2, so the crossing target asks for
+two. That also draws samples of benches whose rows carry none, such as enable and
+power-down, which cost about 7 and 2.5 minutes a run. Those runs were stopped in
+the crossing runs of this release and gave no figure.
