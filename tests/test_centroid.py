@@ -7,7 +7,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "centroid")
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+PYTHON = os.environ.get("PYTHON_EXE") or "python3"
 
 
 def check(path):
