@@ -59,7 +59,7 @@ The core is 44.5 by 36 um. The primary and secondary pairs are rows of single-fi
 
 The derivative-superposition null holds in both ranges at the five corners, with the secondary gate taken from a Vbe less a flat I·R drop (doc/design_notes.rst). Extraction moved the tank lower than on the schematic, so the high-linearity gain at slow_hot fell from +2.15 dB to +1.18 dB, and the tank's least conductance at fast_cold from 1.10 to 0.48 mS. Both still meet their rows. The rows not measured wait for the Python model and the control logic's bench and flow, and stand in signoff/pending with every other part not built yet.
 
-CI took 20 min 25 s on 8 cores, of which `signoff run signoff/prolinea.toml` took 1176 s, signoff/mixer_core.toml 17 s and signoff/crossings.toml 15 s. The longest single run was the enable bench at slow_cold with hl=0, about 636 s of one core (from its run folder's file times), a little above the plan's ten minutes a run.
+CI took 20 min 25 s on 8 cores, of which `signoff run signoff/prolinea.toml` took 1176 s, signoff/mixer_core.toml 17 s and signoff/crossings.toml 15 s. A second clean-clone run of the final tree gave the same figures in 21 min 45 s. The longest single run was the enable bench at slow_cold with hl=0, about 636 s of one core (from its run folder's file times), a little above the plan's ten minutes a run.
 
 ## Commands
 
