@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p5
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
-.PHONY: all netlist python test upconv ds-null-plot crossings mismatch layout centroid clean
+.PHONY: all netlist python test upconv ds-null-plot compression-plot crossings mismatch layout centroid clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -58,6 +58,25 @@ ds-null-plot: netlist python layout
 	done
 	$(VENV)/bin/python scripts/plot_ds_null.py slow_cold=build/ds_null/slow_cold.dat \
 	  typical=build/ds_null/typical.dat fast_hot=build/ds_null/fast_hot.dat --out doc/img/ds_null.png
+
+# Plot compression in both ranges at typical and slow_hot
+# --samples 0 leaves out the mismatch row, which would add five samples to each run.
+# signoff sim exits 1 at hl=0, where the high-linearity row op1db_hl misses -6 dBm,
+# so each run is checked by its extractor's figure instead.
+COMPRESSION_PLOT := build/compression_plot
+compression-plot: netlist python layout
+	for corner in typical slow_hot; do for hl in 1 0; do \
+	  signoff sim signoff/prolinea.toml compression --corner $$corner --at hl=$$hl \
+	    --samples 0 -j 1 --out $(COMPRESSION_PLOT)/$${corner}_hl_$$hl; \
+	  grep -q '^op1db_dbm' $(COMPRESSION_PLOT)/$${corner}_hl_$$hl/spec/compression/$${corner}_hl_$$hl.0/post.log \
+	    || exit 1; \
+	done; done
+	$(VENV)/bin/python scripts/plot_compression.py \
+	  typical,1=$(COMPRESSION_PLOT)/typical_hl_1/spec/compression/typical_hl_1.0 \
+	  typical,0=$(COMPRESSION_PLOT)/typical_hl_0/spec/compression/typical_hl_0.0 \
+	  slow_hot,1=$(COMPRESSION_PLOT)/slow_hot_hl_1/spec/compression/slow_hot_hl_1.0 \
+	  slow_hot,0=$(COMPRESSION_PLOT)/slow_hot_hl_0/spec/compression/slow_hot_hl_0.0 \
+	  --out doc/img/compression.png
 
 # Run each row's bench once at the crossing corners, outside CI
 # SCHEMATIC=1 simulates the core's schematic in place of its layout.
