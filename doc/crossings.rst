@@ -4,9 +4,11 @@ Crossing corners and mismatch
 The five signed-off corners pair slow MOS with slow passives and HBT, and fast with
 fast. You can run each row's bench once at the crossings that they leave out with
 ``make crossings``, which uses the configuration crossings/crossings.toml outside
-signoff/. Every figure here comes from the runs of 2026-12-22 on the tree of this
-release: once with the core's schematic (``make crossings SCHEMATIC=1``, every
-bench but enable) and once with the extracted core (``make crossings``). Rows that
+signoff/. The tables come from two runs of 2026-12-22, once with the core's
+schematic (``make crossings SCHEMATIC=1``, every bench but enable) and once with the
+extracted core (``make crossings``), on the tree before the secondary gate was
+pulled toward a MOS diode. They were not run again after that change, and the null
+case below gives the new figures. Rows that
 the specification sets at the typical or the fast hot corner alone are shown for
 information.
 
@@ -60,7 +62,11 @@ corner in the crossings configuration that CI runs.
   gm3 by about a fifth against slow_cold, and at ss_bcs_cold the low-resistance
   corner raises the primary current to 2.73 mA. A shift of the secondary gate alone
   trades these against fast_cold, so the gate reference's temperature slope has to
-  change. Both rows stand in signoff/pending, not mended yet.
+  change. The secondary gate is now pulled a third of the way toward a low-density
+  NMOS diode, with a PTAT share in its I·R drop. The null then came to 0.079 and
+  0.103 at ss_bcs_cold and 0.132 and 0.249 at ss_high_cold (high-linearity and
+  low-power, ds_null, extracted core, runs after the table above), and both rows are
+  met.
 - The least tank-node conductance at ss_bcs_cold fell from 1.32 mS on the schematic
   to 0.52 mS with the extracted core, the least of every run. It still meets the
   specification and is kept as a row.

@@ -253,3 +253,59 @@ signoff takes ``--samples`` of 0 or at least 2, so the crossing target asks for
 two. That also draws samples of benches whose rows carry none, such as enable and
 power-down, which cost about 7 and 2.5 minutes a run. Those runs were stopped in
 the crossing runs of this release and gave no figure.
+
+Model gain 6 dB high
+--------------------
+
+The first fit took the difference of the two collector currents as the current into
+the tank's port, while the two-port's AC sweep drives the port with a current into
+outp and the same out of outn. The model's gain came out 6.0 dB above the whole
+circuit's (model, typical, high-linearity). The held-collector run now records the
+port current, half the difference, and the model then agreed within 0.01 dB.
+
+Follower gain under the LO
+--------------------------
+
+With the output steps run with the LO port quiet, the model stood 1.9 dB above the
+whole circuit at slow_hot in the low-power range (model bench, slow_hot, hl=0,
+extracted core), while it agreed within 0.01 dB at typical in high-linearity. The
+collector voltages of the whole-circuit run showed the cause. The switching quad
+puts about 0.14 V of common-mode swing at 43.2 GHz on each collector, and the
+followers, whose sinks carry 2 mA in low-power, pass 1.7 dB less of the 24 GHz
+signal than their AC two-port says. A common-mode current injected at twice the LO
+overshot at high-linearity (0.47 dB low at typical). The output steps now run with
+the LO on, so the followers see the quad's own common-mode current, and the model
+takes their gain from those steps.
+
+Control flow on a small core
+----------------------------
+
+The stock IHP grid puts TopMetal straps at a 75.6 um pitch, so a 25 um core stopped
+the flow at PDN-0185. The control logic's flow uses a 60 um core inside a margin for
+the TopMetal ring, with its lower edge on the row grid. OpenROAD also crashed in
+its fanout count on a freshly loaded design, so the flow's final check reports the
+slew, capacitance and fanout violators before it counts them.
+
+Null at the slow cold crossings
+-------------------------------
+
+A Vbe less a flat I·R drop does not move with the MOS threshold. At the slow cold
+crossings the secondary pair over-cancelled, with null ratios of 0.34 at ss_bcs_cold
+and 0.41 at ss_high_cold (ds_null, hl=1, extracted core), because those corners
+needed the secondary gate 10 to 25 mV higher while fast_cold needed it lower. The
+secondary gate is now pulled about a third of the way, through RV2M, toward a
+low-density NMOS diode (MNV2M), and a PTAT fifth of the sink diode's current makes
+the I·R drop grow with heat. The worst null ratio over the five corners and the six
+crossings is now 0.249, at ss_high_cold in low-power (ds_null, extracted core).
+
+Three screens on the way failed. Adding the diode with RV2 unchanged lowered the gate
+by 30 mV at every corner and took the null to 0.72 at ss_high_cold, so RV2 was
+shortened from 1.9 to 1.57 kohm. Feeding the diode from the CTAT mirror left 0.306 at
+fast_cold, and a PTAT share of 40 % raised the gate too far at fast_cold (0.346), so
+the share is a fifth. These screens replaced the bias generator in run decks by hand,
+with the extracted core.
+
+The mend diluted the planted fault of an eight-emitter QV2, which now moves the gate
+too little to trip the null row at the five corners (0.274 at worst, fast_cold,
+hl=0). It stays planted and listed as a miss, and a second fault, MNV2M at ten times
+its density, is caught at 0.604.

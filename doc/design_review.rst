@@ -59,7 +59,7 @@ A finding whose test is not built yet names the pending entry that holds it open
      - serious
      - The flat reference of R1.
      - Block bench ``ds_null`` at every corner under the project's row ds_null_ratio;
-       stretch row oip3_hl (model, pending).
+       stretch row oip3_hl (model bench).
    * - R7
      - An undriven en near mid-rail drew about 0.1 mA through a kit inverter with the
        bias half on, and an unknown en gave unknown controls.
@@ -67,14 +67,15 @@ A finding whose test is not built yet names the pending entry that holds it open
      - Weak pull-downs on en and hl in the bias generator, hl gated by en, and the
        unknown-input test defined with en low and hl at 0, 1, x and z.
      - ``powerdown`` bench with en released through a kit tri-state buffer; row
-       ctrl_bench (pending).
+       ctrl_bench (the ``ctrl_rtl`` bench on the RTL and the synthesised gates) with
+       the planted fault ctrl_hl_ungated.
    * - R8
      - A clockless decoder has no timed path, so its slack came out infinite or
        missing, and the stock platform timed at 1.08 and 1.32 V.
      - minor
      - Virtual clock on every port, the 1p35V and 1p65V libraries, 5 % derate, and a
        flow bench that fails when no path is timed.
-     - Row ctrl_slack (pending).
+     - Rows ctrl_routed and ctrl_slack (the ``ctrl_flow`` bench).
    * - R9
      - A sweep sized at typical could end below the 1 dB point where the currents are
        higher.
@@ -116,7 +117,8 @@ A finding whose test is not built yet names the pending entry that holds it open
      - serious
      - The top includes no leaf; a command bench includes only the signed-off netlist
        and the top, and fails on a redefinition warning.
-     - Pending entry model (the model bench is not built yet).
+     - The ``model`` bench's log check and the row model_agreement on the
+       extracted core.
    * - R15
      - LVS does not look at placement, so a quad drawn in a plain row passes every
        check.
@@ -131,8 +133,8 @@ A finding whose test is not built yet names the pending entry that holds it open
      - The project's rows ds_null_ratio and the model's own gain row, each with its
        planted fault.
      - Row ds_null_ratio in both ranges with the planted fault
-       secondary_reference_density; the model's gain row and its fault are
-       pending with the model.
+       secondary_reference_density; row model_gain_hl with the planted fault
+       tank_capacitor_doubled.
    * - R17
      - The gain and null corner, slow and hot at low supply, was not among the
        three corners. There the first cut gave -3.53 dB of low-power gain and a null
@@ -183,10 +185,11 @@ A finding whose test is not built yet names the pending entry that holds it open
        null ratio 0.34 at ss_bcs_cold and 0.41 at ss_high_cold, high-linearity
        (``make crossings``).
      - serious
-     - None yet. A shift of the secondary gate alone trades these against
-       fast_cold, so the gate reference's temperature slope has to change.
+     - The secondary gate is pulled a third of the way toward a low-density NMOS
+       diode, with a PTAT fifth in its I·R drop, so it follows the MOS corner
+       (0.079 and 0.132 at the two crossings, high-linearity, extracted core).
      - Rows ds_null_ratio_ss_bcs_cold and ds_null_ratio_ss_high_cold in the
-       crossings configuration, pending as misses.
+       crossings configuration.
    * - C2
      - The least tank-node conductance at ss_bcs_cold fell from 1.32 to 0.52 mS
        with the extracted core (``make crossings``).

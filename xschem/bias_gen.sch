@@ -156,11 +156,11 @@ C {lab_pin.sym} 2900 870 0 1 {name=l189 lab=vbe2}
 C {lab_pin.sym} 2860 900 0 0 {name=l190 lab=vbe2}
 C {lab_pin.sym} 2900 930 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 2900 900 0 1 {name=l192 lab=vss}
-T {The secondary gate sits at this Vbe less 0.39 V (0.37 V in low-power), which falls 0.9 mV/K and hardly moves with process. A replica at a flat current cannot hold the null: it leaves the gate about 65 mV too high at slow_hot and as much too low at fast_cold} 2820 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=RV2 w=2e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {The secondary gate sits at this Vbe less an I*R drop, pulled about a third of the way to the MOS diode MNV2M. A replica at a flat current alone cannot hold the null: it leaves the gate about 65 mV too high at slow_hot and as much too low at fast_cold} 2820 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=RV2 w=2e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 870 0 1 {name=l301 lab=vbe2}
 C {lab_pin.sym} 3600 930 0 1 {name=l302 lab=vb2}
-T {1.9 kohm, the drop is a ratio of rppd and holds over res corners} 3540 945 0 0 0.2 0.2 {}
+T {1.57 kohm, the drop is a ratio of rppd and holds over res corners} 3540 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3960 900 0 0 {name=MNV2 w=30u l=1u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 870 0 1 {name=l303 lab=vb2}
 C {lab_pin.sym} 3940 900 0 0 {name=l304 lab=n2r}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 5060 870 0 1 {name=l193 lab=vb2}
 C {lab_pin.sym} 5020 900 0 0 {name=l194 lab=on_n}
 C {lab_pin.sym} 5060 930 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 5060 900 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 900 0 0 {name=MPV2R w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 900 0 0 {name=MPV2R w=3.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 930 0 1 {name=l315 lab=n2r}
 C {lab_pin.sym} 5380 900 0 0 {name=l316 lab=pref}
 C {lab_pin.sym} 5420 870 0 1 {name=l317 lab=vdd}
@@ -195,6 +195,28 @@ C {lab_pin.sym} 5740 900 0 0 {name=l320 lab=n2r}
 C {lab_pin.sym} 5780 930 0 1 {name=l321 lab=vss}
 C {lab_pin.sym} 5780 900 0 1 {name=l322 lab=vss}
 T {Sink diode at low density: the reference diode's 0.8 V gate would leave the sink in triode at 0.3 V} 5700 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6120 900 0 0 {name=MPV2P w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6140 930 0 1 {name=l323 lab=n2r}
+C {lab_pin.sym} 6100 900 0 0 {name=l324 lab=pb}
+C {lab_pin.sym} 6140 870 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 6140 900 0 1 {name=l326 lab=vdd}
+T {PTAT share, a fifth of the sink diode current: the drop grows with heat so that the slow cold crossings keep a higher gate} 6060 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6480 900 0 0 {name=RV2M w=2e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6480 870 0 1 {name=l327 lab=vb2}
+C {lab_pin.sym} 6480 930 0 1 {name=l328 lab=vrep}
+T {2.9 kohm against RV2 takes about a third of the gate from the MOS diode} 6420 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6840 900 0 0 {name=MNV2M w=40u l=1u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6860 870 0 1 {name=l329 lab=vrep}
+C {lab_pin.sym} 6820 900 0 0 {name=l330 lab=vrep}
+C {lab_pin.sym} 6860 930 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 6860 900 0 1 {name=l332 lab=vss}
+T {Low-density diode near 0.31 V: its threshold moves the gate with the MOS corner, which the Vbe cannot} 6780 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 900 0 0 {name=MPV2M w=6u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7220 930 0 1 {name=l333 lab=vrep}
+C {lab_pin.sym} 7180 900 0 0 {name=l334 lab=pref}
+C {lab_pin.sym} 7220 870 0 1 {name=l335 lab=vdd}
+C {lab_pin.sym} 7220 900 0 1 {name=l336 lab=vdd}
+T {20 uA from the flat reference, with about 27 uA more through RV2M at typical} 7140 945 0 0 0.2 0.2 {}
 T {Sinks} 0 1080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPIA w=40u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l197 lab=ibf}

@@ -67,7 +67,7 @@ Run the main job, the upconv bench at the typical corner. It prints the conversi
 
     make upconv
 
-Pass the tests (the measurement code's and the centroid check's known-answer tests, the centroid check on the drawn core, then `signoff run` whole on every configuration in signoff/):
+Pass the tests (the known-answer tests of the measurement code, the model and the centroid check, the centroid check on the drawn core, then `signoff run` whole on every configuration in signoff/, which runs the model, the control logic's bench and its OpenROAD flow too):
 
     bash .ci/run
 
@@ -77,14 +77,16 @@ Pass the tests (the measurement code's and the centroid check's known-answer tes
 | `make layout` | Draws mixer_core with Magic into build/layout/mixer_core.gds and redraws doc/img/mixer_core_layout.png |
 | `make centroid` | Checks the common centroids and dummies of the drawn core |
 | `make python` | Sets up the Python environment in build/venv |
+| `make model` | Runs the model bench in both ranges at one corner (`MODEL_CORNER=slow_hot`, default typical) |
 | `make ds-null-plot` | Redraws doc/img/ds_null.png from the ds_null bench at three corners |
+| `make compression-plot` | Redraws doc/img/compression.png from the compression bench at typical and slow_hot in both ranges |
 | `make crossings` | Runs each row's bench once at six crossing corners outside CI (`SCHEMATIC=1` for the core's schematic) |
 | `make mismatch` | Runs the leakage bench over 100 samples at typical and the compression bench over 20 at slow_cold |
 
 ## Tools
 
-The project needs `signoff`, its sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in signoff/pending, which CI prints. It also uses ngspice, xschem, Yosys, Magic, netgen and KLayout's Python module (`$PYTHON_EXE`) with the IHP SG13G2 kit under PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest, which `make python` installs from PyPI.
+The project needs `signoff`, its sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in signoff/pending, which CI prints. It also uses ngspice, xschem, Yosys, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen and KLayout's Python module (`$PYTHON_EXE`) with the IHP SG13G2 kit under PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, which `make python` installs from PyPI.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and of the first cut, each finding with the test or run that covers it. doc/design_notes.rst holds each design failure met so far with its cause and fix. doc/crossings.rst holds the runs at the crossing corners and the mismatch sweeps.
+doc/datasheet.rst is the datasheet, with every figure's source and run. doc/design_review.rst holds the review of the plan and of the first cut, each finding with the test or run that covers it. doc/design_notes.rst holds each design failure met so far with its cause and fix. doc/crossings.rst holds the runs at the crossing corners and the mismatch sweeps.
