@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import model, upconv
@@ -13,7 +14,8 @@ DECKS = ROOT / "benches" / "model"
 TOP = ROOT / "spice" / "prolinea.spice"
 CONTROL = ROOT / "build" / "netlist" / "mixer_ctrl.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
-BLOCKS = ["gm_two_tone", "gm_sweep", "conversion", "network", "output_sweep", "noise"]
+BLOCKS = ["gm_two_tone", "output_sweep", "gm_sweep", "conversion", "network", "noise"]
+WORKERS = 3
 
 
 def environment(name):
@@ -84,8 +86,12 @@ def check_log(name, text):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     values = {"hl": float(os.environ.get("SIGNOFF_HL", "1"))}
-    for name in BLOCKS + ["transistor"]:
-        simulate(name, folder, values)
+
+    # Run the block decks and the whole circuit three at a time, one thread each
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(simulate, name, folder, values) for name in ["transistor"] + BLOCKS]
+        for run in runs:
+            run.result()
 
     # Fit the model and compare it with the whole circuit
     parameters = model.fit(folder, TOP)

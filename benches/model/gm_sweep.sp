@@ -20,20 +20,20 @@ rload rf_p rf_n 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let pin = -21
+let pin = -20
 let count = 0
 
-* step the available IF power from -21 to +9 dBm
-while pin < 10
+* step the available IF power from -20 to +8 dBm
+while pin < 9
   let peak = 0.5*sqrt(0.8*10^(pin/10))
   alterparam ifpeak = $&peak
   reset
   save v(emf_p) v(emf_n) l.xdut.xls1p.l1#branch l.xdut.xls1n.l1#branch l.xdut.xls2p.l1#branch l.xdut.xls2n.l1#branch
-  tran 5p 2.85n 1.5n 5p
+  tran 10p 2.85n 1.5n 10p
   let emf = v(emf_p) - v(emf_n)
   let idrain = l.xdut.xls1p.l1#branch + l.xdut.xls2p.l1#branch - l.xdut.xls1n.l1#branch - l.xdut.xls2n.l1#branch
   wrdata gm_step_{$&count}.txt emf idrain
-  let pin = pin + 3
+  let pin = pin + 4
   let count = count + 1
 end
 .endc

@@ -30,7 +30,8 @@ set wr_vecnames
 save v(emf_p) v(emf_n) l.xdut.xls1p.l1#branch l.xdut.xls1n.l1#branch l.xdut.xls2p.l1#branch l.xdut.xls2n.l1#branch
 
 * 100 ns window after 2 ns of settling, whole periods of both tones
-tran 5p 102n 1.9n 5p
+* A 10 ps step ceiling moved g3 by 2 % against 5 ps at half the time.
+tran 10p 102n 1.9n 10p
 let emf = v(emf_p) - v(emf_n)
 let idrain = l.xdut.xls1p.l1#branch + l.xdut.xls2p.l1#branch - l.xdut.xls1n.l1#branch - l.xdut.xls2n.l1#branch
 wrdata gm_two_tone.txt emf idrain

@@ -29,8 +29,8 @@ set wr_vecnames
 let drive = 0.1m
 let count = 0
 
-* step each sideband's current from 0.1 to 6.35 mA peak, two thirds of an octave a step
-while drive < 7m
+* step each sideband's current from 0.1 to 4.1 mA peak in eight steps
+while drive < 4.2m
   alterparam idrive = $&drive
   reset
   save v(rf_p) v(rf_n)
@@ -38,7 +38,7 @@ while drive < 7m
   let vout = v(rf_p) - v(rf_n)
   let isideband = 0*vout + drive
   wrdata output_step_{$&count}.txt vout isideband
-  let drive = drive*1.587401
+  let drive = drive*1.7
   let count = count + 1
 end
 .endc
