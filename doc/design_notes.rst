@@ -309,3 +309,15 @@ The mend diluted the planted fault of an eight-emitter QV2, which now moves the 
 too little to trip the null row at the five corners (0.274 at worst, fast_cold,
 hl=0). It stays planted and listed as a miss, and a second fault, MNV2M at ten times
 its density, is caught at 0.604.
+
+OIP3 moved by the choice of output steps
+----------------------------------------
+
+The output stage's cubic term was first fitted to the output steps within 0.5 dB of
+their small-signal gain. When the steps were thinned from 1.59 to 1.7 a step to keep
+CI under 30 minutes, the fitted term moved by up to a quarter and the model's OIP3 at
+slow_hot rose from 6.9 to 8.0 dBm, across the stretch row's limit, with no change to
+the circuit (model bench, slow_hot, hl=1, extracted core). The term is now taken at
+the output stage's 1 dB point, which moved by 5 % at most between the two step sets.
+It is larger than the fit of the first tenths of a dB, so the OIP3 is the more
+pessimistic estimate, 6.1 dBm at slow_hot.

@@ -116,22 +116,26 @@ def op1db_dbm(p):
 
 # Third-order products
 
-def output_cubic(p, largest_loss_db=0.5):
-    """Cubic term k of the output stage, from its gain 1 - k I^2 below largest_loss_db.
+def output_cubic(p):
+    """Cubic term k of the output stage, from the current at which its gain is 1 dB down.
 
-    For y = c1 x + c3 x^3 the one-tone gain is c1 + (3/4) c3 I^2, so k = (3/4)|c3/c1|,
-    which is also the two-tone IM3 per tone over the fundamental, over I^2.
+    For y = c1 x + c3 x^3 the one-tone gain is c1 (1 - k I^2) with k = (3/4)|c3/c1|,
+    which is also the two-tone IM3 per tone over the fundamental, over I^2. Taking k
+    at the 1 dB point is the usual OIP3 = OP1dB + 9.6 dB of a cubic stage. A fit to
+    the first tenths of a dB moved by a quarter with the choice of steps.
     """
     drive = np.asarray(p.out_drive)
-    gain = np.asarray(p.out_voltage) / drive
-    keep = gain > gain[0] * 10.0 ** (-largest_loss_db / 20.0)
-    if np.count_nonzero(keep) < 3:
-        raise RecordError("the output sweep has too few steps below its fit limit")
+    loss = 20.0 * np.log10(p.out_voltage[0] / drive[0] * drive / np.asarray(p.out_voltage))
+    beyond = np.nonzero(loss > 1.0)[0]
+    if beyond.size == 0:
+        return 0.0
+    upper = beyond[0]
+    if upper == 0:
+        raise RecordError("the output sweep starts beyond its 1 dB point")
 
-    # fit gain = c1 - c1 k I^2
-    basis = np.column_stack([np.ones(np.count_nonzero(keep)), drive[keep] ** 2])
-    (c1, slope), *_ = np.linalg.lstsq(basis, gain[keep], rcond=None)
-    return max(0.0, float(-slope / c1))
+    # interpolate the 1 dB current on a log scale
+    current = np.exp(np.interp(1.0, loss[upper - 1:upper + 1], np.log(drive[upper - 1:upper + 1])))
+    return (1.0 - 10.0 ** (-1.0 / 20.0)) / current ** 2
 
 
 def oip3_dbm(p, tone_dbm=-20.0):

@@ -119,10 +119,16 @@ def test_two_tone_fit_recovers_a_cubic():
 def test_oip3_of_the_output_stage_by_hand():
     # gain 50 (1 - k I^2) with k = 1e4: I_ip3^2 = 1/k, so 2500/k/200 W = 1.25 mW
     print("checking the OIP3 of an output stage with a known cubic term")
-    drive = np.array([1e-4, 2e-4, 4e-4, 8e-4, 1.6e-3, 3.2e-3])
+    drive = 1e-4 * 1.1 ** np.arange(40)
+    drive = drive[drive < 6e-3]
     p = flat_parameters(g3=0.0, out_drive=drive, out_voltage=50.0 * drive * (1 - 1e4 * drive ** 2))
-    assert abs(model.output_cubic(p) - 1e4) < 1.0
-    assert abs(model.oip3_dbm(p) - 10 * math.log10(1.25)) < 1e-3
+    assert abs(model.output_cubic(p) / 1e4 - 1) < 0.01
+    assert abs(model.oip3_dbm(p) - 10 * math.log10(1.25)) < 0.05
+
+
+def test_linear_output_stage_has_no_cubic_term():
+    print("checking that an output sweep that never compresses gives no cubic term")
+    assert model.output_cubic(flat_parameters()) == 0.0
 
 
 def test_follower_factor_scales_the_gain():
