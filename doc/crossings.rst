@@ -104,7 +104,7 @@ Sweep               Samples  Worst           Where         Median     Standard d
 ==================  =======  ==============  ============  =========  ==================
 Leakage, hl=1       100      -23.7 dBm       sample 17     -36.3 dBm  6.8 dB
 Leakage, hl=0       100      -26.6 dBm       sample 17     -41.3 dBm  7.6 dB
-OP1dB, slow_cold     20       -4.70 dBm       sample 19     -3.49 dBm  0.43 dB
+OP1dB, slow_cold    20       -4.70 dBm       sample 19     -3.49 dBm  0.43 dB
 ==================  =======  ==============  ============  =========  ==================
 
 Fourteen of the 100 high-linearity leakage samples lie above -30 dBm, and five of

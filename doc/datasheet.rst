@@ -1,0 +1,319 @@
+Prolinea datasheet
+==================
+
+Prolinea is a 24 GHz up-conversion mixer for the transmit path of an automotive
+radar on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives
+a 100 ohm differential load. Its transconductance stage uses improved derivative
+superposition, so you get a high output compression point from one 1.5 V supply.
+You select the range with ``hl`` and power the mixer down with ``en`` between radar
+frames.
+
+::
+
+   if_p/n ──> if_input ──> mixer_core ─────────────> tank ──> ef_buffer ──> rf_p/n
+              100 ohm,     primary pair   ┐  npn13G2  0.45 nH   npn13G2      100 ohm diff
+              DC blocks    secondary pair ├─> quad    half      followers
+                           (own Ls1, Ls2) ┘    ^      coils
+   lo_p/n ──> lo_input ────────────────────────┘
+   en, hl ──> mixer_ctrl ──> bias_gen ──> gate, LO-base and follower biases
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.43 to 1.58 V, ground
+   * - if_p, if_n
+     - in
+     - IF at 2.4 GHz, 100 ohm differential termination, DC blocked on chip
+   * - lo_p, lo_n
+     - in
+     - LO at 21.6 GHz, 0 dBm nominal, 100 ohm differential termination, DC blocked
+       on chip
+   * - rf_p, rf_n
+     - out
+     - RF at 24 GHz into 100 ohm differential. The outputs sit near vdd - Vbe, so
+       the load must be differential or AC coupled
+   * - en
+     - in
+     - CMOS. High enables the mixer, low powers it down. Left open, it is pulled low
+   * - hl
+     - in
+     - CMOS. High selects the high-linearity range, low the low-power range. Left
+       open, it is pulled low. It acts only while en is high
+
+Operating modes
+---------------
+
+====  ====  ================  ==============================================
+en    hl    Mode              What runs
+====  ====  ================  ==============================================
+1     1     High-linearity    Pairs 2.5 mA a side, followers 6 mA each
+1     0     Low-power         Pairs 2.0 mA a side, followers 2 mA each
+0     x     Power-down        Reference stopped, gate biases at vss, LO-base
+                              and follower sinks open
+====  ====  ================  ==============================================
+
+In power-down the IF and LO terminations stay in place, so the ports still present
+100 ohm. The follower sinks are open, so the RF pins carry no bias current. An
+undriven ``en`` or ``hl`` is pulled low, and the control logic gives every bias
+switch a known state for ``hl`` at 0, 1, x or z while ``en`` is low.
+
+Operating conditions
+--------------------
+
+=========================  ==================================
+Condition                  Range
+=========================  ==================================
+Supply                     1.43 to 1.58 V
+Temperature                -40 to 105 C
+IF                         2.4 GHz, 100 ohm differential source
+LO                         21.6 GHz, 0 dBm, 100 ohm differential source
+Load                       100 ohm differential
+=========================  ==================================
+
+Performance
+-----------
+
+Every figure below is the worst over the five corners of the sign-off (typical, and
+slow_cold, fast_hot, slow_hot and fast_cold as in the table of corners), with the
+corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on the final tree of this release, from
+``signoff run signoff/prolinea.toml``. The source column says what was simulated.
+"Extracted" means the drawn mixer_core from its layout with every other block from
+its schematic. "Model" means the Python model, fitted at each corner to block runs
+of the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 18 18
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Conversion gain, -20 dBm IF, high-linearity
+     - at least 0 dB
+     - +1.31 dB
+     - slow_hot
+     - extracted
+   * - Conversion gain, -20 dBm IF, low-power
+     - at least -3 dB
+     - -1.80 dB
+     - slow_hot
+     - extracted
+   * - Output P1dB, high-linearity
+     - at least -6 dBm
+     - -4.79 dBm
+     - slow_hot
+     - extracted
+   * - Output P1dB, 5 mismatch samples, high-linearity
+     - at least -6 dBm
+     - -4.04 dBm
+     - slow_cold
+     - extracted
+   * - Quad Vce at the 1 dB point
+     - at most 1.6 V
+     - 1.565 V
+     - fast_cold
+     - extracted
+   * - OIP3, two tones 10 MHz apart, high-linearity (stretch)
+     - at least +8 dBm
+     - +6.07 dBm, missed
+     - slow_hot
+     - model
+   * - Supply power, high-linearity
+     - at most 30 mW
+     - 28.06 mW
+     - typical
+     - extracted
+   * - Supply power, low-power
+     - at most 15 mW
+     - 14.29 mW
+     - typical
+     - extracted
+   * - Enable edge to RF within 1 dB
+     - at most 100 ns
+     - 42.9 ns
+     - slow_hot, low-power
+     - extracted
+   * - Power-down supply current
+     - at most 10 uA
+     - 3.74 uA
+     - fast_hot
+     - extracted
+   * - LO leakage at the RF port, 0 dBm LO, 10 mismatch samples
+     - at most -20 dBm
+     - -28.2 dBm
+     - typical
+     - extracted
+   * - Least real admittance at the tank nodes, 1 to 100 GHz
+     - at least 0 mS
+     - 0.495 mS
+     - fast_cold, low-power
+     - extracted
+   * - Bias start-up, supply ramp and en edge
+     - at most 100 ns
+     - 64.6 ns
+     - slow_hot
+     - schematic
+   * - Model against transistors, conversion gain
+     - within 1 dB
+     - 0.28 dB
+     - slow_hot, low-power
+     - model and extracted
+   * - Control logic bench and unknown-input test
+     - 0 failures
+     - 0
+     -
+     - RTL and gates
+   * - Control logic routed, 1p35V and 1p65V, 5 % derate
+     - 0 violations, slack at least 0
+     - 0, +2.14 ns
+     - fast, hold
+     - routed layout
+
+The gain, OP1dB and Vce rows hold in the high-linearity range at every corner, the
+gain, enable, leakage and conductance rows in both ranges. Supply power is set at the
+typical corner and power-down current at fast_hot. At the typical corner in the
+high-linearity range the gain is +6.67 dB, the lower sideband is 7.5 dB below the
+upper one at the output, and the OP1dB is -2.2 dBm. The low-power range has no
+compression row, and its OP1dB is -8.0 dBm at typical and -11.2 dBm at slow_hot
+(compression bench, extracted core, ``make compression-plot``).
+
+Corners
+-------
+
+==========  ===  ======  ===========  =============
+Corner      MOS  vdd     Temperature  res, cap, hbt
+==========  ===  ======  ===========  =============
+typical     tt   1.50 V  27 C         typ
+slow_cold   ss   1.43 V  -40 C        wcs
+fast_hot    ff   1.58 V  105 C        bcs
+slow_hot    ss   1.43 V  105 C        wcs
+fast_cold   ff   1.58 V  -40 C        bcs
+==========  ===  ======  ===========  =============
+
+Compression and spectrum
+------------------------
+
+.. image:: img/compression.png
+
+Output power and conversion gain against the available IF power, at typical and at
+slow_hot, the corner of least gain, in both ranges (compression bench, extracted
+core, ``make compression-plot`` on the tree of 2026-12-23 on the final tree of this release). A circle marks each 1 dB
+point. The low-power range has no compression row, and its OP1dB is -8.0 dBm at
+typical and -11.2 dBm at slow_hot.
+
+.. image:: img/upconv_spectrum.png
+
+Output spectrum for a -20 dBm IF tone at the typical corner in the high-linearity
+range (upconv bench, extracted core, ``make upconv``). The upper sideband is at
+-13.3 dBm, the lower sideband at -20.8 dBm and the LO at -53.9 dBm.
+
+Derivative-superposition null
+-----------------------------
+
+.. image:: img/ds_null.png
+
+The first, second and third derivatives of the pairs' drain current against a step
+of both gate voltages from their bias, at -40, 27 and 105 C (ds_null bench,
+slow_cold, typical and fast_hot, high-linearity, extracted core,
+``make ds-null-plot``). The secondary pair's gm3 cancels the primary's at the bias
+point. The project holds gm3 of both pairs together to at most 0.3 of the primary's
+alone at every corner in both ranges, and at the two slow cold crossings of process
+and temperature.
+
+Model
+-----
+
+The Python model (prolinea/model.py) is for system budgets. It carries the
+conversion gain, AM-AM compression, third-order products for two IF tones 10 MHz
+apart, LO feedthrough and output noise. Its parameters come from block runs at the
+same corner: a two-tone run and a power sweep of the transconductance stage at the
+IF, the collector current into held collectors with the LO on, the tank, followers
+and core output as a two-port from an AC sweep (written as Touchstone), the output
+stage driven by both sidebands with the LO on, and .noise on the transconductance
+stage. The model bench (``make model``) also runs the whole circuit once for a
+-20 dBm IF tone and prints the gain error against it.
+
+The model's figures at each corner follow, for a -20 dBm IF tone, in the
+high-linearity range and then the low-power range (model bench, the same CI run).
+The whole-circuit gain is the model bench's own run with the extracted core. The
+noise at RF and the noise figure (NF) are estimates.
+
+==========  ===========  ===================  =====  ======  ======  ===========  ====
+Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
+            dB           dB                   dB     dBm     dBm     dBm/Hz       dB
+==========  ===========  ===================  =====  ======  ======  ===========  ====
+typical     +6.64        +6.67                0.03   +8.37   -2.2    -155.9       11.4
+slow_cold   +6.21        +6.08                0.13   +6.94   -3.7    -157.8       10.0
+fast_hot    +6.01        +6.17                0.16   +9.32   -1.2    -154.7       13.3
+slow_hot    +1.46        +1.31                0.16   +6.07   -4.5    -158.5       14.1
+fast_cold   +9.71        +9.86                0.15   +9.56   -1.0    -155.1       9.1
+==========  ===========  ===================  =====  ======  ======  ===========  ====
+
+==========  ===========  ===================  =====  ======  ======  ===========  ====
+Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
+            dB           dB                   dB     dBm     dBm     dBm/Hz       dB
+==========  ===========  ===================  =====  ======  ======  ===========  ====
+typical     +2.96        +2.95                0.01   +2.29   -8.2    -159.2       11.8
+slow_cold   +1.86        +1.81                0.05   +1.68   -8.9    -161.9       10.3
+fast_hot    +3.10        +3.14                0.04   +3.37   -7.2    -157.2       13.7
+slow_hot    -1.53        -1.80                0.28   -0.19   -10.7   -161.1       14.4
+fast_cold   +5.55        +5.65                0.10   +3.45   -7.0    -159.0       9.4
+==========  ===========  ===================  =====  ======  ======  ===========  ====
+
+The model's LO feedthrough of the balanced circuit is -53.8 dBm at worst
+(slow_cold, high-linearity).
+
+The OIP3 takes the third-order products of the drain current from the two-tone run
+and those of the followers from their compression, added in phase. The quad's own
+distortion is left out. The noise figures are estimates. They come from .noise on
+the transconductance stage at the IF, carried to RF as the signal is, and leave out
+the noise of the quad, tank and followers and the noise folded from the LO's
+harmonics, so the true output noise is higher. The LO feedthrough is that of the
+balanced circuit. With mismatch the LO leakage bench gives the figure to use.
+
+Layout
+------
+
+.. image:: img/mixer_core_layout.png
+
+mixer_core is 44.5 by 36 um. The primary and secondary pairs are rows of
+single-finger units interdigitated in common centroid with dummies at both ends,
+and the quad is two by two in common centroid. Its LO and collector wiring is
+point-symmetric about the quad's centre, so each collector net couples to both LO
+nets alike. The core is clean in the kit's DRC deck and matches its schematic in
+LVS (``signoff run signoff/mixer_core.toml`` in the same CI run). Only the core is
+drawn. The other blocks are signed off from their schematics, and the coils are
+lumped models with a quality factor of 12.
+
+Open items
+----------
+
+These items are not met or not built, and stand in signoff/pending or are stated
+here plainly.
+
+- The planted fault secondary_reference_density (QV2 drawn with eight emitters) is
+  no longer caught. Since the secondary gate is pulled a third of the way toward a
+  MOS diode, it moves the null only to 0.274 at worst over the five corners, inside
+  the row's 0.3. It stands in signoff/pending as a miss, so
+  ``signoff run signoff/prolinea.toml`` ends SIGNOFF OPEN. The planted fault
+  mos_reference_density on the new diode is caught at 0.604.
+- The stretch row oip3_hl is missed at slow_hot (+6.07 dBm) and slow_cold
+  (+6.94 dBm) and met at the other three corners. It gates nothing.
+- The noise figures are estimates from the transconductance stage alone.
+- The low-power range has no compression row.
+- The worst LO leakage sample of ten is 8.2 dB inside the limit. A 100-sample sweep
+  (``make mismatch``) was last run before the secondary gate change, and its worst
+  sample was then 3.7 dB inside.
+- The crossing tables in doc/crossings.rst were run before the secondary gate
+  change. Only the rows kept in signoff/crossings.toml were run after it.

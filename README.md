@@ -22,44 +22,53 @@ Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, enable, powerdown, leakage, stability) and the ds_null bench use the extracted mixer_core, from its drawn layout, with every other block as its schematic. The bias and startup benches simulate the bias generator and control logic alone, from their schematics. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes no longer list mixer_core among the cells simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
+The figures below come from the clean-clone CI run of 2026-12-23 on the final tree of this release (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, enable, powerdown, leakage, stability, and the model bench's whole-circuit run) and the ds_null bench use the extracted mixer_core, from its drawn layout, with every other block as its schematic. The bias and startup benches simulate the bias generator and control logic alone, from their schematics. The model rows come from the Python model, fitted at each corner to block runs of the same CI run. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes do not list mixer_core among the cells simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
 
 | Row | Limit | Source | Worst | Where | Best |
 |---|---|---|---|---|---|
-| Upconversion, -20 dBm IF, whole circuit | at least 0 dB | extracted core | +6.58 dB | typical, hl=1 | |
-| Conversion gain, high-linearity | at least 0 dB | extracted core | +1.18 dB | slow_hot | +9.92 dB |
-| Conversion gain, low-power | at least -3 dB | extracted core | -1.89 dB | slow_hot | +5.77 dB |
-| Output P1dB, high-linearity | at least -6 dBm | extracted core | -4.74 dBm | slow_hot | -0.79 dBm |
-| Quad Vce at the 1 dB point | at most 1.6 V | extracted core | 1.567 V | fast_cold | 1.274 V |
-| Supply power, high-linearity | at most 30 mW | extracted core | 27.98 mW | typical | |
-| Supply power, low-power | at most 15 mW | extracted core | 14.26 mW | typical | |
-| Enable edge to RF within 1 dB | at most 100 ns | extracted core | 42.1 ns | slow_hot, hl=0 | 18.8 ns |
+| Upconversion, -20 dBm IF, whole circuit | at least 0 dB | extracted core | +6.67 dB | typical, hl=1 | |
+| Conversion gain, high-linearity | at least 0 dB | extracted core | +1.31 dB | slow_hot | +9.86 dB |
+| Conversion gain, low-power | at least -3 dB | extracted core | -1.80 dB | slow_hot | +5.65 dB |
+| Output P1dB, high-linearity | at least -6 dBm | extracted core | -4.79 dBm | slow_hot | -0.80 dBm |
+| Quad Vce at the 1 dB point | at most 1.6 V | extracted core | 1.565 V | fast_cold | 1.278 V |
+| OIP3, two tones 10 MHz apart, high-linearity (stretch) | at least +8 dBm | model | +6.07 dBm, missed | slow_hot | +9.56 dBm |
+| Supply power, high-linearity | at most 30 mW | extracted core | 28.06 mW | typical | |
+| Supply power, low-power | at most 15 mW | extracted core | 14.29 mW | typical | |
+| Enable edge to RF within 1 dB | at most 100 ns | extracted core | 42.9 ns | slow_hot, hl=0 | 18.8 ns |
 | Power-down supply current | at most 10 uA | extracted core | 3.74 uA | fast_hot | |
-| LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | extracted core | -25.1 dBm | typical, hl=1, sample 9 | -51.0 dBm |
-| Least tank-node conductance, 1 to 100 GHz | at least 0 mS | extracted core | 0.475 mS | fast_cold, hl=0 | 1.79 mS |
+| LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | extracted core | -28.2 dBm | typical, hl=1, sample 9 | -55.9 dBm |
+| Least tank-node conductance, 1 to 100 GHz | at least 0 mS | extracted core | 0.495 mS | fast_cold, hl=0 | 1.79 mS |
 | Bias start-up, supply ramp and en edge | at most 100 ns | schematic | 64.6 ns | slow_hot | 43.3 ns |
-| Null ratio, gm3 of both pairs against the primary's (own row, hl 0 and 1) | at most 0.3 | extracted core | 0.218 | slow_cold, hl=0 | 0.0005 |
-| OP1dB, high-linearity, 5 mismatch samples (own row) | at least -6 dBm | extracted core | -4.25 dBm | slow_cold, sample 5 | -3.33 dBm |
+| Model against transistors, conversion gain | within 1 dB | model and extracted core | 0.28 dB | slow_hot, hl=0 | 0.01 dB |
+| Control logic bench, RTL and gates | 0 failures | RTL and synthesised gates | 0 | | |
+| Control logic routed | 0 violations | routed layout | 0 | | |
+| Control logic slack, 1p35V and 1p65V, 5 % derate | at least 0 ns | routed layout with parasitics | +2.14 ns | fast corner, hold | |
+| Null ratio, gm3 of both pairs against the primary's (own row, hl 0 and 1) | at most 0.3 | extracted core | 0.225 | slow_hot, hl=1 | 0.005 |
+| Model conversion gain, high-linearity (own row) | at least 0 dB | model | +1.46 dB | slow_hot | +9.71 dB |
+| OP1dB, high-linearity, 5 mismatch samples (own row) | at least -6 dBm | extracted core | -4.04 dBm | slow_cold, sample 3 | -3.48 dBm |
 | Primary replica current (own rows, hl=1 and hl=0) | 0.85 to 1.2 of typical | schematic | 153.6 and 123.3 uA | slow_hot | |
-| Secondary gate reference sink current (own rows) | 0.85 to 1.2 of typical | schematic | 176.1 and 177.6 uA | slow_hot | |
+| Secondary gate reference sink current (own rows) | 0.85 to 1.2 of typical | schematic | 174.4 and 175.1 uA | slow_cold | |
 | Follower-sink diode current (own rows) | 0.85 to 1.2 of typical | schematic | 374.4 and 124.0 uA | slow_hot | |
-| OIP3, two tones, model (stretch) | at least +8 dBm | model | not measured | | |
-| Model against transistors | within 1 dB | model | not measured | | |
-| Control logic bench, routing and slack | 0 failures, 0 violations, slack at least 0 | logic | not measured | | |
 
-All twelve locked transistor rows are met at every corner. The same run's `signoff run signoff/mixer_core.toml` ends SIGNOFF PASS: mixer_core is clean in the kit's DRC deck, matches its schematic in LVS, and gives at least +1.18 dB of high-linearity gain extracted at every corner, and its planted layout fault is caught by the centroid check. The faults check of signoff/prolinea.toml catches the planted secondary-reference fault through the null row. `signoff run signoff/crossings.toml` ends SIGNOFF OPEN, with the null missed at two slow cold crossings (doc/crossings.rst). At the typical corner in the high-linearity range the output carries the lower sideband at -20.9 dBm and the LO at -54.1 dBm (upconv, extracted core, the run of `make upconv` that drew the spectrum below).
+All sixteen binding locked rows are met at every corner: the twelve transistor rows, the model's agreement and the three logic rows. The stretch row oip3_hl is printed and missed at slow_hot (+6.07 dBm) and slow_cold (+6.94 dBm). The model takes the followers' third-order term at their 1 dB point, which is the pessimistic end of its estimates (doc/design_notes.rst). The same run's `signoff run signoff/mixer_core.toml` ends SIGNOFF PASS: mixer_core is clean in the kit's DRC deck, matches its schematic in LVS, and gives at least +1.31 dB of high-linearity gain extracted at every corner, and its planted layout fault is caught by the centroid check. `signoff run signoff/crossings.toml` ends SIGNOFF PASS, with the null at most 0.249 at the two slow cold crossings (doc/crossings.rst).
+
+`signoff run signoff/prolinea.toml` ends SIGNOFF OPEN, because one of its four planted faults is not caught. The faults check catches the logic fault ctrl_hl_ungated (52 failures in ctrl_bench), the tank fault tank_capacitor_doubled (model gain -6.64 dB at slow_hot) and the MOS reference fault mos_reference_density (null ratio 0.604 at fast_cold). The eight-emitter QV2 of secondary_reference_density moves the null only to 0.274 since the secondary gate is pulled toward a MOS diode, inside the row's 0.3, and it stands in signoff/pending as a miss.
+
+At the typical corner in the high-linearity range the output carries the lower sideband at -20.8 dBm and the LO at -53.9 dBm (upconv, extracted core, the run of `make upconv` that drew the spectrum below). doc/datasheet.rst gives every figure with its source, the model's figures at each corner and the compression curves of both ranges.
 
 ![Output spectrum at the typical corner, extracted core, from make upconv](doc/img/upconv_spectrum.png)
 
 ![gm1, gm2 and gm3 of the pairs against the gate step at three corners, high-linearity, extracted core, from make ds-null-plot](doc/img/ds_null.png)
 
+![Output power and conversion gain against IF power, typical and slow_hot, both ranges, extracted core, from make compression-plot](doc/img/compression.png)
+
 ![mixer_core layout, from make layout](doc/img/mixer_core_layout.png)
 
 The core is 44.5 by 36 um. The primary and secondary pairs are rows of single-finger units interdigitated in common centroid with dummies at both ends, and the quad is two by two with the outp devices Q1 and Q4 on one diagonal. Its LO and collector wiring is point-symmetric about the quad's centre, so each collector net couples to both LO nets alike (0.261 fF to outp and 0.316 fF to outn from each, `signoff extract`).
 
-The derivative-superposition null holds in both ranges at the five corners, with the secondary gate taken from a Vbe less a flat I·R drop (doc/design_notes.rst). Extraction moved the tank lower than on the schematic, so the high-linearity gain at slow_hot fell from +2.15 dB to +1.18 dB, and the tank's least conductance at fast_cold from 1.10 to 0.48 mS. Both still meet their rows. The rows not measured wait for the Python model and the control logic's bench and flow, and stand in signoff/pending with every other part not built yet.
+The derivative-superposition null holds in both ranges at the five corners and at the six crossings. The secondary gate is an npn13G2 Vbe less an I·R drop with a PTAT share, pulled a third of the way toward a low-density NMOS diode so that it follows the MOS corner (doc/design_notes.rst). Extraction moved the tank lower than on the schematic, so the high-linearity gain at slow_hot is +1.31 dB and the tank's least conductance at fast_cold 0.49 mS. Both still meet their rows.
 
-CI took 20 min 25 s on 8 cores, of which `signoff run signoff/prolinea.toml` took 1176 s, signoff/mixer_core.toml 17 s and signoff/crossings.toml 15 s. A second clean-clone run of the final tree gave the same figures in 21 min 45 s. The longest single run was the enable bench at slow_cold with hl=0, about 636 s of one core (from its run folder's file times), a little above the plan's ten minutes a run.
+The first clean-clone CI run of this release took 37 min 19 s on 8 cores, over the plan's 30 minutes, with `signoff run signoff/prolinea.toml` at 2150 s (1527 s of rows and 622 s of planted faults). The enable runs took 113 of its 196 CPU minutes and the model bench 40. The model's block decks were then thinned and run three at a time.
 
 ## Commands
 
