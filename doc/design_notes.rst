@@ -321,3 +321,14 @@ the circuit (model bench, slow_hot, hl=1, extracted core). The term is now taken
 the output stage's 1 dB point, which moved by 5 % at most between the two step sets.
 It is larger than the fit of the first tenths of a dB, so the OIP3 is the more
 pessimistic estimate, 6.1 dBm at slow_hot.
+
+Control bench output read as figures
+------------------------------------
+
+signoff reads every line of a command's output of the form ``name = number`` as a
+figure, and voids a run on a line that starts with ``Error``. The control logic's
+bench printed a failures line for each view, so the RTL view's count could have been
+taken for the whole. The bench's failure lines now start with ``FAIL`` and carry no
+``name = value``, and the driver prints one ``failures`` line, the sum of the RTL and
+gate views. The driver also refuses a gate netlist older than the RTL, because a
+patched RTL with an old netlist would count the old gates.
