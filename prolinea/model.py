@@ -130,8 +130,6 @@ def output_cubic(p):
     if beyond.size == 0:
         return 0.0
     upper = beyond[0]
-    if upper == 0:
-        raise RecordError("the output sweep starts beyond its 1 dB point")
 
     # interpolate the 1 dB current on a log scale
     current = np.exp(np.interp(1.0, loss[upper - 1:upper + 1], np.log(drive[upper - 1:upper + 1])))

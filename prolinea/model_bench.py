@@ -30,14 +30,22 @@ def stdcells():
     return kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
+def deck_source(name):
+    """The block decks of benches/model, and the upconv bench's deck for the whole circuit."""
+    if name == "upconv":
+        return ROOT / "benches" / "upconv.sp"
+    return DECKS / f"{name}.sp"
+
+
 def write_deck(name, folder, values):
-    """Put the configured netlist and the top in front of one deck of benches/model.
+    """Put the configured netlist and the top in front of one deck, in place of its includes.
 
     The leaves come only from $SIGNOFF_NETLIST, never from spice/leaves.spice, so
     that the configured view (the extracted core) is the one simulated. The
     control logic is no configured cell and comes from its own netlist.
     """
-    source = (DECKS / f"{name}.sp").read_text().splitlines()
+    source = [line for line in deck_source(name).read_text().splitlines()
+              if not line.startswith(".include")]
     lines = [source[0],
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}",
@@ -89,14 +97,14 @@ def main():
 
     # Run the block decks and the whole circuit three at a time, one thread each
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = [pool.submit(simulate, name, folder, values) for name in ["transistor"] + BLOCKS]
+        runs = [pool.submit(simulate, name, folder, values) for name in ["upconv"] + BLOCKS]
         for run in runs:
             run.result()
 
     # Fit the model and compare it with the whole circuit
     parameters = model.fit(folder, TOP)
     gain = model.gain_db(parameters)
-    transistor = upconv.measure(read_wrdata(folder / "transistor.txt"))["gain_db"]
+    transistor = upconv.measure(read_wrdata(folder / "upconv.txt"))["gain_db"]
     figures = {
         "gain_db": gain,
         "transistor_gain_db": transistor,

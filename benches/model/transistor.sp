@@ -1,33 +1,0 @@
-Whole circuit, one IF tone
-.param hl=1
-.option method=gear reltol=1e-4
-
-* supplies
-vsup vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-
-* controls, IF at -20 dBm, LO at 0 dBm
-ven en_in 0 {vdd}
-vhl hl_in 0 {hl*vdd}
-xpins en hl en_in hl_in vdrv pin_drivers
-xif if_p if_n emf_p emf_n if_source peak=44.72m
-xlo lo_p lo_n lo_source peak=0.4472
-
-xdut vdd 0 if_p if_n lo_p lo_n rf_p rf_n en hl prolinea
-rload rf_p rf_n 100
-
-.control
-set num_threads=1
-save v(emf_p) v(emf_n) v(rf_p) v(rf_n) v(vdd) i(vsup)
-tran 1p 3n 1.2n 1p
-
-* record for the spectrum
-let emf_if = v(emf_p) - v(emf_n)
-let vout = v(rf_p) - v(rf_n)
-let idd = -i(vsup)
-let vsupply = v(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata transistor.txt emf_if vout idd vsupply
-.endc
-.end
