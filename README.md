@@ -68,7 +68,7 @@ The core is 44.5 by 36 um. The primary and secondary pairs are rows of single-fi
 
 The derivative-superposition null holds in both ranges at the five corners and at the six crossings. The secondary gate is an npn13G2 Vbe less an I·R drop with a PTAT share, pulled a third of the way toward a low-density NMOS diode so that it follows the MOS corner (doc/design_notes.rst). Extraction moved the tank lower than on the schematic, so the high-linearity gain at slow_hot is +1.31 dB and the tank's least conductance at fast_cold 0.49 mS. Both still meet their rows.
 
-CI took 27 min 52 s on 8 cores in the clean-clone run of the final tree, of which `signoff run signoff/prolinea.toml` took 1599 s (1396 s of rows and 203 s of planted faults), signoff/mixer_core.toml 24 s and signoff/crossings.toml 18 s. The first clean-clone run of this release took 37 min 19 s, over the plan's 30 minutes. Its enable runs took 113 of its 196 CPU minutes and the model bench 40, and the model's block decks were then thinned and run three at a time. The longest single run is still an enable run, 771 s of one core at slow_cold in low-power in that first run, above the plan's ten minutes a run.
+CI took 27 min 52 s on 8 cores in the clean-clone run of the final tree, of which `signoff run signoff/prolinea.toml` took 1594 s (1407 s of rows and 187 s of planted faults), signoff/mixer_core.toml 26 s and signoff/crossings.toml 16 s. The first clean-clone run of this release took 37 min 19 s, over the plan's 30 minutes. Its enable runs took 113 of its 196 CPU minutes and the model bench 40, and the model's block decks were then thinned and run three at a time. The longest single run is still an enable run, 771 s of one core at slow_cold in low-power in that first run, above the plan's ten minutes a run.
 
 ## Commands
 
