@@ -10,7 +10,14 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p5
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
-.PHONY: all netlist python test upconv model ds-null-plot compression-plot crossings mismatch layout centroid clean
+# Files that every simulation reads: leaf netlists, the Python environment and the drawn core
+SIM_INPUTS := $(NETLISTS) $(VENV)/done build/layout/mixer_core.gds
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: all netlist python test upconv model ds-null-plot compression-plot gain-temp-plot ds-null-supply crossings mismatch layout centroid clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -44,7 +51,7 @@ test: python
 
 # Run the main job: upconversion at the typical corner
 UPCONV_RUN := build/signoff/prolinea.sim.upconv/spec/upconv/typical_hl_1
-upconv: netlist python
+upconv: $(SIM_INPUTS)
 	signoff sim signoff/prolinea.toml upconv --corner typical
 	$(VENV)/bin/python -m prolinea.upconv $(UPCONV_RUN) --plot build/upconv_spectrum.png
 
@@ -52,7 +59,7 @@ upconv: netlist python
 # signoff sim judges the high-linearity rows at hl=0 too and exits 1 there, so
 # each run is checked by the gain error that its bench printed.
 MODEL_CORNER ?= typical
-model: netlist python layout
+model: $(SIM_INPUTS)
 	for hl in 1 0; do \
 	  signoff sim signoff/prolinea.toml model --corner $(MODEL_CORNER) --at hl=$$hl \
 	    --samples 0 -j 1 --out build/model/$(MODEL_CORNER)_hl_$$hl; \
@@ -62,7 +69,7 @@ model: netlist python layout
 
 # Plot the derivative-superposition null at three corners, high-linearity
 DS_RUN := build/signoff/prolinea.sim.ds_null/spec/ds_null
-ds-null-plot: netlist python layout
+ds-null-plot: $(SIM_INPUTS)
 	@mkdir -p build/ds_null
 	for corner in slow_cold typical fast_hot; do \
 	  signoff sim signoff/prolinea.toml ds_null --corner $$corner --at hl=1 && \
@@ -76,7 +83,7 @@ ds-null-plot: netlist python layout
 # signoff sim exits 1 at hl=0, where the high-linearity row op1db_hl misses -6 dBm,
 # so each run is checked by its extractor's figure instead.
 COMPRESSION_PLOT := build/compression_plot
-compression-plot: netlist python layout
+compression-plot: $(SIM_INPUTS)
 	for corner in typical slow_hot; do for hl in 1 0; do \
 	  signoff sim signoff/prolinea.toml compression --corner $$corner --at hl=$$hl \
 	    --samples 0 -j 1 --out $(COMPRESSION_PLOT)/$${corner}_hl_$$hl; \
@@ -90,17 +97,38 @@ compression-plot: netlist python layout
 	  slow_hot,0=$(COMPRESSION_PLOT)/slow_hot_hl_0/spec/compression/slow_hot_hl_0.0 \
 	  --out doc/img/compression.png
 
+# Plot conversion gain against temperature at the typical corner in both ranges
+# signoff sim judges every upconv row at each run and exits 1 where a row of the other
+# range misses, so the plot script checks that every run simulated at its temperature
+# and printed its gain.
+GAIN_TEMPS := -40,0,27,65,105
+gain-temp-plot: $(SIM_INPUTS)
+	-signoff sim signoff/prolinea.toml upconv --corner typical --at hl=1,0 --at temp=$(GAIN_TEMPS) \
+	  --samples 0 -j 3 --out build/gain_temp
+	$(VENV)/bin/python scripts/plot_gain_temp.py build/gain_temp --temps=$(GAIN_TEMPS) \
+	  --out doc/img/gain_temp.png
+
+# Tabulate the DS null over the supply range at both temperature ends, outside CI
+# signoff sim exits 1 where a null misses 0.3, so the table script checks the runs
+# against the corners of crossings/supply.toml instead.
+SUPPLY_CORNERS := $(foreach process,ss ff,$(foreach vdd,low nom high,$(foreach temp,cold hot,$(foreach passives,bcs wcs,$(process)_$(vdd)_$(temp)_$(passives)))))
+ds-null-supply: $(SIM_INPUTS)
+	-signoff sim crossings/supply.toml ds_null --corner $(subst $(space),$(comma),$(SUPPLY_CORNERS)) \
+	  --samples 0 -j 3 --out build/ds_null_supply
+	$(VENV)/bin/python scripts/ds_null_table.py crossings/supply.toml build/ds_null_supply \
+	  --out build/ds_null_supply/table.rst
+
 # Run each row's bench once at the crossing corners, outside CI
 # SCHEMATIC=1 simulates the core's schematic in place of its layout.
 JOBS ?= 8
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_low_hot,ss_high_cold
 CROSSING_BENCHES := upconv compression enable powerdown leakage stability startup bias ds_null
-crossings: netlist python
+crossings: $(SIM_INPUTS)
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 2 -j $(JOBS) $(if $(SCHEMATIC),--schematic) --out build/crossings$(if $(SCHEMATIC),_schematic)
 
 # Run the long mismatch sweeps, outside CI
-mismatch: netlist python
+mismatch: $(SIM_INPUTS)
 	signoff sim signoff/prolinea.toml leakage --corner typical --samples 100 \
 	  -j $(JOBS) --out build/mismatch/leakage
 	signoff sim signoff/prolinea.toml compression --corner slow_cold --at hl=1 --samples 20 \

@@ -89,6 +89,8 @@ Pass the tests (the known-answer tests of the measurement code, the model and th
 | `make model` | Runs the model bench in both ranges at one corner (`MODEL_CORNER=slow_hot`, default typical) |
 | `make ds-null-plot` | Redraws doc/img/ds_null.png from the ds_null bench at three corners |
 | `make compression-plot` | Redraws doc/img/compression.png from the compression bench at typical and slow_hot in both ranges |
+| `make gain-temp-plot` | Redraws doc/img/gain_temp.png from the upconv bench at the typical corner from -40 to 105 C in both ranges, and prints the gain and power at each temperature |
+| `make ds-null-supply` | Runs the ds_null bench in both ranges at the 24 corners of crossings/supply.toml outside CI (ss and ff, 1.43, 1.50 and 1.58 V, -40 and 105 C, bcs and wcs), and writes the null table for doc/crossings.rst to build/ds_null_supply/table.rst |
 | `make crossings` | Runs each row's bench once at six crossing corners outside CI (`SCHEMATIC=1` for the core's schematic) |
 | `make mismatch` | Runs the leakage bench over 100 samples at typical and the compression bench over 20 at slow_cold |
 
