@@ -156,23 +156,23 @@ C {lab_pin.sym} 2900 870 0 1 {name=l189 lab=vbe2}
 C {lab_pin.sym} 2860 900 0 0 {name=l190 lab=vbe2}
 C {lab_pin.sym} 2900 930 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 2900 900 0 1 {name=l192 lab=vss}
-T {The secondary gate sits at this Vbe less an I*R drop, pulled about a third of the way to the MOS diode MNV2M. A replica at a flat current alone cannot hold the null: it leaves the gate about 65 mV too high at slow_hot and as much too low at fast_cold} 2820 945 0 0 0.2 0.2 {}
+T {The secondary gate sits at this Vbe less an I*R drop, pulled toward the MOS diode MNV2M and fed from vdd through RV2V. A replica at a flat current alone cannot hold the null: it leaves the gate about 65 mV too high at slow_hot and as much too low at fast_cold} 2820 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=RV2 w=2e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 870 0 1 {name=l301 lab=vbe2}
 C {lab_pin.sym} 3600 930 0 1 {name=l302 lab=vb2}
 T {1.57 kohm, the drop is a ratio of rppd and holds over res corners} 3540 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3960 900 0 0 {name=MNV2 w=30u l=1u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 900 0 0 {name=MNV2 w=64u l=1u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 870 0 1 {name=l303 lab=vb2}
 C {lab_pin.sym} 3940 900 0 0 {name=l304 lab=n2r}
 C {lab_pin.sym} 3980 930 0 1 {name=l305 lab=vss}
 C {lab_pin.sym} 3980 900 0 1 {name=l306 lab=vss}
-T {flat sink, 15 fingers of MNV2R, about 195 uA} 3900 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 900 0 0 {name=MNV2B w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 times MNV2R, about 410 uA: the drop in RV2 plus what RV2V feeds in} 3900 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 900 0 0 {name=MNV2B w=6u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4340 870 0 1 {name=l307 lab=v2k}
 C {lab_pin.sym} 4300 900 0 0 {name=l308 lab=n2r}
 C {lab_pin.sym} 4340 930 0 1 {name=l309 lab=vss}
 C {lab_pin.sym} 4340 900 0 1 {name=l310 lab=vss}
-T {high-linearity extra, 25 mV more drop for the larger primary gm3} 4260 945 0 0 0.2 0.2 {}
+T {high-linearity extra, about 25 mV lower gate for the larger primary gm3} 4260 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4680 900 0 0 {name=MNV2S w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4700 870 0 1 {name=l311 lab=vb2}
 C {lab_pin.sym} 4660 900 0 0 {name=l312 lab=hi}
@@ -184,39 +184,49 @@ C {lab_pin.sym} 5060 870 0 1 {name=l193 lab=vb2}
 C {lab_pin.sym} 5020 900 0 0 {name=l194 lab=on_n}
 C {lab_pin.sym} 5060 930 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 5060 900 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 900 0 0 {name=MPV2R w=3.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 900 0 0 {name=MPV2R w=12.8u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 930 0 1 {name=l315 lab=n2r}
 C {lab_pin.sym} 5380 900 0 0 {name=l316 lab=pref}
 C {lab_pin.sym} 5420 870 0 1 {name=l317 lab=vdd}
 C {lab_pin.sym} 5420 900 0 1 {name=l318 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5760 900 0 0 {name=MNV2R w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5760 900 0 0 {name=MNV2R w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5780 870 0 1 {name=l319 lab=n2r}
 C {lab_pin.sym} 5740 900 0 0 {name=l320 lab=n2r}
 C {lab_pin.sym} 5780 930 0 1 {name=l321 lab=vss}
 C {lab_pin.sym} 5780 900 0 1 {name=l322 lab=vss}
-T {Sink diode at low density: the reference diode's 0.8 V gate would leave the sink in triode at 0.3 V} 5700 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6120 900 0 0 {name=MPV2P w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Sink diode at low density: the reference diode's 0.8 V gate would leave the sink in triode at 0.3 V. Four fingers, since one finger's mismatch moved the gate by 20 mV through the sink's gain} 5700 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6120 900 0 0 {name=MPV2P w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6140 930 0 1 {name=l323 lab=n2r}
 C {lab_pin.sym} 6100 900 0 0 {name=l324 lab=pb}
 C {lab_pin.sym} 6140 870 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 6140 900 0 1 {name=l326 lab=vdd}
 T {PTAT share, a fifth of the sink diode current: the drop grows with heat so that the slow cold crossings keep a higher gate} 6060 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6480 900 0 0 {name=RV2M w=2e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6480 900 0 0 {name=RV2M w=2e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6480 870 0 1 {name=l327 lab=vb2}
 C {lab_pin.sym} 6480 930 0 1 {name=l328 lab=vrep}
-T {2.9 kohm against RV2 takes about a third of the gate from the MOS diode} 6420 945 0 0 0.2 0.2 {}
+T {1.1 kohm against RV2 takes about half of the gate from the MOS diode} 6420 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6840 900 0 0 {name=MNV2M w=40u l=1u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6860 870 0 1 {name=l329 lab=vrep}
 C {lab_pin.sym} 6820 900 0 0 {name=l330 lab=vrep}
 C {lab_pin.sym} 6860 930 0 1 {name=l331 lab=vss}
 C {lab_pin.sym} 6860 900 0 1 {name=l332 lab=vss}
 T {Low-density diode near 0.31 V: its threshold moves the gate with the MOS corner, which the Vbe cannot} 6780 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 900 0 0 {name=MPV2M w=6u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 900 0 0 {name=MPV2M w=3u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7220 930 0 1 {name=l333 lab=vrep}
 C {lab_pin.sym} 7180 900 0 0 {name=l334 lab=pref}
 C {lab_pin.sym} 7220 870 0 1 {name=l335 lab=vdd}
 C {lab_pin.sym} 7220 900 0 1 {name=l336 lab=vdd}
-T {20 uA from the flat reference, with about 27 uA more through RV2M at typical} 7140 945 0 0 0.2 0.2 {}
+T {10 uA from the flat reference, the rest of the diode current comes through RV2M} 7140 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7560 900 0 0 {name=MPV2V w=24u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7580 930 0 1 {name=l337 lab=v2v}
+C {lab_pin.sym} 7540 900 0 0 {name=l338 lab=on_n}
+C {lab_pin.sym} 7580 870 0 1 {name=l339 lab=vdd}
+C {lab_pin.sym} 7580 900 0 1 {name=l340 lab=vdd}
+T {opens RV2V in power-down} 7500 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7920 900 0 0 {name=RV2V w=1e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7920 870 0 1 {name=l341 lab=v2v}
+C {lab_pin.sym} 7920 930 0 1 {name=l342 lab=vb2}
+T {4.0 kohm, about 270 uA at typical: the gate follows the supply by 0.17 V a volt, since the primary gm3 grows as a low supply takes its Vds down, so the null holds from 1.43 to 1.58 V} 7860 945 0 0 0.2 0.2 {}
 T {Sinks} 0 1080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPIA w=40u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l197 lab=ibf}
