@@ -68,11 +68,14 @@ model: $(SIM_INPUTS)
 	done
 
 # Plot the derivative-superposition null at three corners, high-linearity
+# signoff sim judges the secondary current row of every corner at the one corner
+# given and exits 1 there, so each run is checked by the null ratio it printed.
 DS_RUN := build/signoff/prolinea.sim.ds_null/spec/ds_null
 ds-null-plot: $(SIM_INPUTS)
 	@mkdir -p build/ds_null
 	for corner in slow_cold typical fast_hot; do \
-	  signoff sim signoff/prolinea.toml ds_null --corner $$corner --at hl=1 && \
+	  signoff sim signoff/prolinea.toml ds_null --corner $$corner --at hl=1; \
+	  grep -q '^null_ratio = ' $(DS_RUN)/$${corner}_hl_1.0/run.log && \
 	  cp $(DS_RUN)/$${corner}_hl_1.0/ds_null_sweep.dat build/ds_null/$$corner.dat || exit 1; \
 	done
 	$(VENV)/bin/python scripts/plot_ds_null.py slow_cold=build/ds_null/slow_cold.dat \

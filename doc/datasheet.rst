@@ -69,15 +69,37 @@ switch a known state for ``hl`` at 0, 1, x or z while ``en`` is low.
 Operating conditions
 --------------------
 
-=========================  ==================================
+The mixer meets every row of the performance table inside this window. Its edges
+are held by rows of their own at the corner where each is worst.
+
+=========================  ==================================================
 Condition                  Range
-=========================  ==================================
+=========================  ==================================================
 Supply                     1.43 to 1.58 V
 Temperature                -40 to 105 C
-IF                         2.4 GHz, 100 ohm differential source
-LO                         21.6 GHz, 0 dBm, 100 ohm differential source
-Load                       100 ohm differential
-=========================  ==================================
+IF                         2.4 GHz, 100 ohm differential source, at most
+                           -10 dBm available
+LO                         21.6 GHz, -3 to +3 dBm (0 dBm nominal), 100 ohm
+                           differential source
+Load                       100 to 120 ohm differential
+=========================  ==================================================
+
+The window is set by the quad's breakdown and by its saturation. In the kit's model
+the quad's base current reverses at 1.606 to 1.614 V at the fast corners, so the
+quad's collector-emitter voltage must stay at most 1.6 V at the 1 dB point. It is
+largest fast and cold, with the highest LO level, load and IF drive. At the other
+edge, the OP1dB is least slow and hot with the lowest load and the highest LO level,
+where the quad saturates on the LO peaks. Do not drive the IF harder than -10 dBm
+available: at fast_cold the quad reaches 1.66 V at -8 dBm.
+
+=================================  ============  =========  ==========  =========================
+Edge                               Corner        Figure     Limit       Run
+=================================  ============  =========  ==========  =========================
++3 dBm LO into 120 ohm, hl=1       fast_cold     1.598 V    1.6 V       quad_vce_window
++3 dBm LO into 120 ohm, hl=0       fast_cold     1.575 V    1.6 V       quad_vce_window
++3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.80 dBm  -6 dBm      op1db_mismatch_lo_high
+-3 dBm LO, 100 ohm, hl=1           slow_hot      -4.32 dBm  -6 dBm      compression bench
+=================================  ============  =========  ==========  =========================
 
 Performance
 -----------
@@ -217,6 +239,40 @@ typical and -11.2 dBm at slow_hot.
 Output spectrum for a -20 dBm IF tone at the typical corner in the high-linearity
 range (upconv bench, extracted core, ``make upconv``). The upper sideband is at
 -13.3 dBm, the lower sideband at -20.8 dBm and the LO at -53.9 dBm.
+
+Gain against temperature
+------------------------
+
+.. image:: img/gain_temp.png
+
+Conversion gain for a -20 dBm IF tone at the typical process and 1.5 V from -40 to
+105 C in both ranges (upconv bench, extracted core, ``make gain-temp-plot`` on the
+tree of this release). The bias currents are flat with temperature, so the gain
+follows the pairs' mobility and falls about 0.03 dB/K.
+
+===========  ================  ==========  ==============  ==============
+Temperature  High-linearity    Low-power   Power, hl=1     Power, hl=0
+===========  ================  ==========  ==============  ==============
+-40 C        +8.42 dB          +4.26 dB    28.10 mW        14.55 mW
+0 C          +7.42 dB          +3.58 dB    28.34 mW        14.70 mW
+27 C         +6.67 dB          +3.05 dB    28.50 mW        14.81 mW
+65 C         +5.53 dB          +2.25 dB    28.71 mW        14.96 mW
+105 C        +4.24 dB          +1.28 dB    28.93 mW        15.12 mW
+===========  ================  ==========  ==============  ==============
+
+If your transmit chain needs a flat output power, plan a gain trim or power control
+of about 4 dB over temperature. The supply power rises with heat. The specification
+sets it at 27 C, and at 105 C the low-power range draws 15.12 mW.
+
+Wiring resistance
+-----------------
+
+The extracted core carries the wiring's capacitance, not its resistance. An
+extraction of resistance as well, with 861 resistors in the core, gave +0.95 dB of
+high-linearity gain at slow_hot against +1.31 dB from capacitance alone (the design
+review of the release candidate, ``parasitics = "rc"`` in the core's configuration).
+Take the worst-corner gain as about 0.4 dB lower than the table gives, as an
+estimate of the wiring's resistance. The figure was not run again on this tree.
 
 Derivative-superposition null
 -----------------------------

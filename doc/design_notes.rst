@@ -332,3 +332,53 @@ taken for the whole. The bench's failure lines now start with ``FAIL`` and carry
 ``name = value``, and the driver prints one ``failures`` line, the sum of the RTL and
 gate views. The driver also refuses a gate netlist older than the RTL, because a
 patched RTL with an old netlist would count the old gates.
+
+Null at fast, cold and low supply
+---------------------------------
+
+The primary pair's drain sits at vdd - delta - Vbe, so its Vds follows the supply
+(0.47 V at ff, 1.43 V, -40 C against 0.62 V at fast_cold) and its gm3 grows as the
+supply falls, while the secondary gate had no supply term. The null missed at ff,
+1.43 V, -40 C with 0.340 (bcs) and 0.356 (wcs) in high-linearity, and reached 0.30
+at tt, 1.58 V in low-power (ds_null, extracted core). Sweeps of a DC offset on the
+secondary gate at twelve supply, process and temperature cases showed the gate that
+nulls each case. It rises about 0.25 V a volt of supply, sits about 45 mV higher at
+slow MOS than at fast MOS when cold, and about 27 mV higher in low-power than in
+high-linearity, where the gate was only 10 mV apart.
+
+The gate is now fed from vdd through RV2V (4.0 kohm, 270 uA at typical), and the
+sink MNV2 was raised from 15 to 32 fingers to take that current back. The pull
+toward the MOS diode went from a third to about half (RV2M 2.9 to 1.1 kohm), and the
+high-linearity extra sink from one to three fingers. The worst null ratio over the
+five corners and seven other supply and crossing cases is 0.22, and five fixed-seed mismatch samples at
+ff, 1.43 V, -40 C give at most 0.263 (ds_null, extracted core). The supply table in
+the crossing notes has every case.
+
+Three cuts on the way failed. Feeding RV2V with a flat sink alone gave a worst null
+of 0.33, because the larger sink carried the CTAT reference's MOS corner into the
+gate and the slow and fast cold gates came within 8 mV of each other. A single
+finger for the sink diode MNV2R left one mismatch sample 24 mV low on the gate, as
+the doubled sink multiplied its error, so MNV2R and its PMOS feeds have four
+fingers. The power-down switch in series with RV2V first dropped 36 mV at fast
+cold, which the retune had absorbed, and widening it moved every gate up by 5 mV, so
+RV2V was lengthened from 15 to 15.4 um. The supply term costs 0.5 mW, and the
+low-power supply power at typical is 14.82 mW against the specification's 15 mW.
+
+The planted eight-emitter QV2 still moves the null too little to trip the null row at
+the five corners (0.235 at worst). It is caught instead by the secondary current row
+at slow_cold in high-linearity, 24.9 uA against the window's 26.7 uA, because that
+gate would lose the null at ss, 1.43 V, -40 C with bcs passives.
+
+Quad saturation with +3 dBm LO
+------------------------------
+
+With +3 dBm LO the quad saturates on the LO peaks at slow_hot, where delta is only
+0.075 V against the collector swing. After the supply term in the secondary gate,
+five fixed-seed mismatch samples there gave an OP1dB down to -6.06 dBm against the
+window's -6 dBm (compression bench, hl=1, extracted core). An R2 all in rsil, whose
+resistance rises with heat, made delta 0.049 V at fast_cold and 0.10 V at slow_hot
+and gained 0.25 dB, but the smaller delta cold cost 0.006 mS of the tank's least
+conductance at fast_cold. R2 is now 0.55 kohm of rppd in series with 0.22 kohm of
+rsil (R2T), sized so that delta stays as it was at fast_cold, where the quad's Vce is
+largest, and rises 12 mV at slow_hot. The samples now give at least -5.80 dBm, and the
+gain at slow_hot moved by 0.0007 dB, which a 0.02 um shorter RV2V took back.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reading the specification
 and the plan and working each case by hand. The first cut was reviewed again by
 reading its netlists and benches and simulating its schematic at corners and with
-offsets outside the three it was signed off at (R17 to R22). The cases that failed
+offsets outside the three it was signed off at (R17 to R22). The release candidate
+was reviewed at supplies, LO levels and loads between and beyond the five corners
+(R23 to R27). The cases that failed
 or came near a limit at the crossing corners follow as C1 to C4. The table keeps
 every finding with its failing case, the fix and the test or run that covers it.
 A finding whose test is not built yet names the pending entry that holds it open.
@@ -180,6 +182,50 @@ A finding whose test is not built yet names the pending entry that holds it open
        quad wiring, and balanced common-emitter buses.
      - Row lo_leakage on the extracted core; the extracted coupling capacitances
        in the design notes.
+   * - R23
+     - The null missed at ff, 1.43 V, -40 C: 0.340 with bcs and 0.356 with wcs
+       passives in high-linearity, and twelve of twenty mismatch samples above 0.3,
+       because the primary's Vds follows the supply and the secondary gate did not.
+     - serious
+     - The secondary gate is fed from vdd through RV2V, so it follows the supply by
+       0.17 V a volt, with a stronger pull toward the MOS diode and a larger
+       high-linearity step. At fast MOS, 105 C and wcs passives the null stays
+       open: 0.386 at 1.43 V, where no secondary gate reaches 0.3, and 0.318 at
+       1.50 V (crossing notes). It needs a larger secondary pair in the core.
+     - Rows ds_null_ratio_ff_low_cold_bcs (five fixed-seed samples) and
+       ds_null_ratio_ff_low_cold_wcs in the crossings configuration; the supply
+       table from ``make ds-null-supply``; rows secondary_current_* for the
+       secondary pair's operating point.
+   * - R24
+     - The quad's Vce reached 1.588 V with +3 dBm LO and 1.681 V into 200 ohm at the
+       1 dB point at fast_cold, against a base-current reversal at 1.606 V.
+     - serious
+     - An operating window in the datasheet: LO -3 to +3 dBm, load 100 to 120 ohm,
+       IF at most -10 dBm. An R2 all in rsil made delta smaller cold and took 15 mV
+       off the cold Vce, but cost 0.004 dB of gain at slow_hot and 0.006 mS of
+       conductance at fast_cold, so delta stays as it was at fast_cold.
+     - Row quad_vce_window at fast_cold in both ranges, +3 dBm LO into 120 ohm.
+   * - R25
+     - With +3 dBm LO the OP1dB at slow_hot fell to -5.83 dBm, and -5.98 dBm in the
+       worst of five mismatch samples.
+     - minor
+     - A part of R2 in rsil raises delta by 12 mV at slow_hot and leaves it at
+       fast_cold, which gains 0.14 to 0.23 dB of OP1dB there with +3 dBm LO.
+     - Row op1db_mismatch_lo_high at slow_hot, +3 dBm LO, five fixed-seed samples.
+   * - R26
+     - Wire resistance is not extracted. With it the high-linearity gain at slow_hot
+       is +0.95 dB against +1.31 dB with capacitance alone.
+     - note
+     - None in CI. The datasheet gives the figure as an estimate of the wiring's
+       resistance.
+     - The datasheet's gain notes.
+   * - R27
+     - The gain falls about 0.03 dB/K, from +8.53 dB at -40 C to +4.11 dB at 105 C
+       at the typical process in high-linearity.
+     - note
+     - None. The datasheet plots gain against temperature, so that a transmit chain
+       can plan its gain trim.
+     - ``make gain-temp-plot`` and its plot in the datasheet.
    * - C1
      - At the slow cold crossings the secondary pair over-cancels the primary's gm3:
        null ratio 0.34 at ss_bcs_cold and 0.41 at ss_high_cold, high-linearity

@@ -5,6 +5,7 @@ import glob
 import numpy as np
 
 from . import upconv
+from .spectrum import tone_at
 from .waveform import RecordError, column, read_wrdata, run_folder
 
 
@@ -12,7 +13,8 @@ def one_db_point(pin_dbm, pout_dbm):
     """Input and output power where the gain has fallen 1 dB below its small-signal value.
 
     The small-signal gain is the gain at the lowest input step. The sweep must
-    reach past the 1 dB point, otherwise there is no figure.
+    reach past the 1 dB point, and the point must lie above the step after the
+    reference, otherwise there is no figure.
     """
     pin = np.asarray(pin_dbm, dtype=float)
     pout = np.asarray(pout_dbm, dtype=float)
@@ -31,6 +33,10 @@ def one_db_point(pin_dbm, pout_dbm):
             f"up to {pin[-1]:.1f} dBm in")
     upper = below[0]
     lower = upper - 1
+    if lower < 1:
+        raise RecordError(
+            f"the gain fell 1 dB by the step at {pin[upper]:.1f} dBm in, next to the "
+            "reference step, so the sweep did not resolve the 1 dB point")
     share = (gain[lower] - target) / (gain[lower] - gain[upper])
     pin_1db = pin[lower] + share * (pin[upper] - pin[lower])
     return pin_1db, pin_1db + target, (order[lower], order[upper])
@@ -52,6 +58,21 @@ def quad_vce(record, stop, periods):
     return worst
 
 
+def load_ohms(record, periods=4):
+    """Differential load seen at the output tone, from the load's voltage and current.
+
+    A record without the load current comes from the bench's 100 ohm load.
+    """
+    if "iout" not in record:
+        return upconv.LOAD_OHMS
+    time = column(record, "time")
+    stop = time[-1]
+    current = tone_at(time, column(record, "iout"), upconv.RF_HZ, stop, periods)
+    if current <= 0:
+        raise RecordError("no output current at the RF tone")
+    return tone_at(time, column(record, "vout"), upconv.RF_HZ, stop, periods) / current
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     args = run_folder(parser, argv)
@@ -62,11 +83,12 @@ def main(argv=None):
     for path in paths:
         record = read_wrdata(path)
         figures = upconv.measure(record)
+        load = load_ohms(record)
         pin.append(figures["pin_dbm"])
-        pout.append(figures["pout_dbm"])
+        pout.append(figures["pout_dbm"] + 10.0 * np.log10(upconv.LOAD_OHMS / load))
         vce.append(quad_vce(record, record["time"][-1], 4))
         print(f"step {path.rsplit('/', 1)[-1]}: pin {pin[-1]:.2f} dBm, "
-              f"pout {pout[-1]:.2f} dBm, vce {vce[-1]:.3f} V")
+              f"pout {pout[-1]:.2f} dBm into {load:.1f} ohm, vce {vce[-1]:.3f} V")
     pin_1db, pout_1db, bracket = one_db_point(pin, pout)
     print(f"ip1db_dbm = {pin_1db:.4f}")
     print(f"op1db_dbm = {pout_1db:.4f}")

@@ -8,6 +8,10 @@ from .waveform import RecordError, column, read_wrdata, run_folder
 
 RF_HZ = 24e9
 
+# The enable bench stops its run at 0.08 dB, inside this band
+TAIL_WINDOWS = 24
+TAIL_DB = 0.1
+
 
 def envelope(time, signal, start, stop, frequency=RF_HZ):
     """Amplitude of `frequency` in each whole 416.67 ps window from start to stop.
@@ -42,6 +46,26 @@ def settle_time(ends, amplitudes, final, edge, band_db=1.0):
     if outside.size == 0:
         return ends[0] - edge
     return ends[outside[-1]] - edge
+
+
+def settled_tail(amplitudes, final, windows=TAIL_WINDOWS, band_db=TAIL_DB):
+    """Largest deviation in dB of the last windows from final, failing outside +-band_db.
+
+    The enable run stops once its envelope has held near the final level, so a
+    record whose last windows stray from it ended before the envelope settled.
+    """
+    if final <= 0:
+        raise RecordError("the final amplitude is zero")
+    if len(amplitudes) < windows:
+        raise RecordError(f"the record holds {len(amplitudes)} windows after the edge, "
+                          f"fewer than the {windows} of the settled tail")
+    with np.errstate(divide="ignore"):
+        error = np.abs(20.0 * np.log10(np.maximum(amplitudes[-windows:], 1e-30) / final))
+    worst = float(np.max(error))
+    if not worst <= band_db:
+        raise RecordError(f"the last {windows} windows stray {worst:.3f} dB from final, more than "
+                          f"{band_db:g} dB: the record ends before the envelope settled")
+    return worst
 
 
 def steady(amplitudes, windows=8, drift_db=0.1):
@@ -88,7 +112,10 @@ def enable_main(argv=None):
     time = column(test, "time")
     ends, env = envelope(time, column(test, "vout"), args.edge, time[-1])
     settle = settle_time(ends, env, final, args.edge)
+    worst = settled_tail(env, final)
     print(f"final {final * 1e3:.2f} mV, settled {settle * 1e9:.2f} ns after the edge")
+    print(f"record ends {(ends[-1] - args.edge) * 1e9:.2f} ns after the edge, "
+          f"its last {TAIL_WINDOWS} windows within {worst:.3f} dB of final")
     print(f"settle_ns = {settle * 1e9:.4f}")
 
 

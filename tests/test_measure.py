@@ -150,6 +150,118 @@ def test_drifting_reference_fails():
         settle.steady(amplitudes)
 
 
+def test_settled_tail_known_answer():
+    # 84 windows (35 ns) after the edge, so the tail starts 25 ns after it, 0.056 dB below
+    # final; with tau twice as long it starts 0.77 dB below
+    time, vout = rising_record(tau=5e-9, stop=37.001e-9)
+    _, amplitudes = settle.envelope(time, vout, 2e-9, time[-1])
+    assert len(amplitudes) == 84
+    assert settle.settled_tail(amplitudes, 0.2) == pytest.approx(0.0555, abs=0.004)
+    time, vout = rising_record(tau=10e-9, stop=37.001e-9)
+    _, amplitudes = settle.envelope(time, vout, 2e-9, time[-1])
+    with pytest.raises(RecordError, match="more than 0.1 dB"):
+        settle.settled_tail(amplitudes, 0.2)
+
+
+def test_settled_tail_off_the_reference_fails():
+    # settled 0.17 dB above the reference level, inside 1 dB but outside the tail's band
+    time, vout = rising_record(tau=2e-9, stop=60e-9)
+    ends, amplitudes = settle.envelope(time, 1.02 * vout, 2e-9, time[-1])
+    assert settle.settle_time(ends, amplitudes, 0.2, 2e-9) < 6e-9
+    with pytest.raises(RecordError, match="more than 0.1 dB"):
+        settle.settled_tail(amplitudes, 0.2)
+
+
+def test_settled_tail_longer_than_record_fails():
+    time, vout = rising_record(tau=1e-9, stop=10e-9)
+    _, amplitudes = settle.envelope(time, vout, 2e-9, time[-1])
+    with pytest.raises(RecordError, match="fewer than the 24"):
+        settle.settled_tail(amplitudes, 0.2)
+
+
+def test_stopped_record_keeps_the_settle_time():
+    # stop as the bench does, at the first multiple of 6 windows whose last 24 lie within 0.08 dB
+    time, vout = rising_record(tau=5e-9, stop=130e-9)
+    ends, amplitudes = settle.envelope(time, vout, 2e-9, time[-1])
+    error = np.abs(20.0 * np.log10(amplitudes / 0.2))
+    check = next(count for count in range(24, len(error) + 1, 6) if np.max(error[count - 24:count]) <= 0.08)
+    assert check < len(error) // 2
+    full = settle.settle_time(ends, amplitudes, 0.2, 2e-9)
+    assert settle.settle_time(ends[:check], amplitudes[:check], 0.2, 2e-9) == full
+    assert settle.settled_tail(amplitudes[:check], 0.2) <= 0.08
+
+
+def write_record(path, time, vout):
+    lines = ["time vout"] + [f"{t:.9e} {v:.9e}" for t, v in zip(time, vout)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def enable_records(folder, tau, stop, edge=2e-9):
+    time = np.arange(0.0, 8e-9, 1e-12)
+    write_record(folder / "enable_ref.txt", time, 0.2 * np.sin(2 * np.pi * 24e9 * time))
+    time = np.arange(0.0, stop, 1e-12)
+    grow = np.where(time > edge, 1.0 - np.exp(-(time - edge) / tau), 0.0)
+    write_record(folder / "enable.txt", time, 0.2 * grow * np.sin(2 * np.pi * 24e9 * time))
+
+
+def run_enable(folder):
+    print(f"running prolinea.enable on {folder}")
+    return subprocess.run([sys.executable, "-m", "prolinea.enable", "--edge", "2e-9", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def test_enable_command_known_answer(tmp_path):
+    # within 1 dB at 2.219 tau after the edge, and the record ends 35 ns after it, settled
+    enable_records(tmp_path, tau=5e-9, stop=37.001e-9)
+    result = run_enable(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures(result)["settle_ns"]) == pytest.approx(11.09, abs=0.45)
+
+
+def test_enable_command_measures_from_the_edge(tmp_path):
+    # the same envelope starting 4 ns later reads 4 ns later from an edge given at 2 ns
+    enable_records(tmp_path, tau=5e-9, stop=41.001e-9, edge=6e-9)
+    result = run_enable(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures(result)["settle_ns"]) == pytest.approx(15.09, abs=0.45)
+
+
+def test_enable_command_fails_on_an_unsettled_tail(tmp_path):
+    # inside 1 dB at the end of the record, but its last 24 windows are not within 0.1 dB
+    enable_records(tmp_path, tau=5e-9, stop=27.001e-9)
+    result = run_enable(tmp_path)
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout
+    assert "the record ends before the envelope settled" in result.stderr
+
+
+def test_enable_command_fails_when_the_record_ends_outside_the_band(tmp_path):
+    enable_records(tmp_path, tau=30e-9, stop=40e-9)
+    result = run_enable(tmp_path)
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout
+    assert "still" in result.stderr
+
+
+def test_enable_command_fails_on_missing_or_garbled_records(tmp_path):
+    enable_records(tmp_path, tau=5e-9, stop=37.001e-9)
+    (tmp_path / "enable.txt").unlink()
+    result = run_enable(tmp_path)
+    assert result.returncode != 0 and "no such record" in result.stderr
+    enable_records(tmp_path, tau=5e-9, stop=37.001e-9)
+    with open(tmp_path / "enable.txt", "a") as record:
+        record.write("3.7002e-08 nan\n")
+    result = run_enable(tmp_path)
+    assert result.returncode != 0 and "not finite" in result.stderr
+    (tmp_path / "enable.txt").write_text("3.7002e-08 0.1\n")
+    result = run_enable(tmp_path)
+    assert result.returncode != 0 and "settle_ns" not in result.stdout
+
+
 # Power-down current
 
 def test_settled_mean_known_answer():
@@ -173,3 +285,9 @@ def test_powerdown_takes_the_largest_case_either_way():
         print(result.stdout)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
         assert float(figures["idd_ua"]) == pytest.approx(5.0, abs=0.01)
+
+
+def test_one_db_point_next_to_the_reference_fails():
+    # the bench jumps from its reference step to -16 dBm; a 1 dB point before that is unresolved
+    with pytest.raises(RecordError, match="next to the reference step"):
+        compression.one_db_point([-24.0, -16.0, -14.0], [-14.0, -7.5, -6.0])

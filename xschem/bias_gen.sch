@@ -223,7 +223,7 @@ C {lab_pin.sym} 7540 900 0 0 {name=l338 lab=on_n}
 C {lab_pin.sym} 7580 870 0 1 {name=l339 lab=vdd}
 C {lab_pin.sym} 7580 900 0 1 {name=l340 lab=vdd}
 T {opens RV2V in power-down} 7500 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7920 900 0 0 {name=RV2V w=1e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7920 900 0 0 {name=RV2V w=1e-6 l=15.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7920 870 0 1 {name=l341 lab=v2v}
 C {lab_pin.sym} 7920 930 0 1 {name=l342 lab=vb2}
 T {4.0 kohm, about 270 uA at typical: the gate follows the supply by 0.17 V a volt, since the primary gm3 grows as a low supply takes its Vds down, so the null holds from 1.43 to 1.58 V} 7860 945 0 0 0.2 0.2 {}
