@@ -81,24 +81,26 @@ ds-null-plot: $(SIM_INPUTS)
 	$(VENV)/bin/python scripts/plot_ds_null.py slow_cold=build/ds_null/slow_cold.dat \
 	  typical=build/ds_null/typical.dat fast_hot=build/ds_null/fast_hot.dat --out doc/img/ds_null.png
 
-# Plot compression in both ranges at typical and slow_hot
-# --samples 0 leaves out the mismatch row, which would add five samples to each run.
-# signoff sim exits 1 at hl=0, where the high-linearity row op1db_hl misses -6 dBm,
-# so each run is checked by its extractor's figure instead.
+# Plot compression in both ranges at typical and slow_hot, 0 dBm LO into 100 ohm
+# --samples 0 leaves out the mismatch rows, and the LO level and load are given so
+# that the window rows' cases are not run as well. signoff sim exits 1 at hl=0, where
+# the high-linearity row op1db_hl misses -6 dBm, so each run is checked by its
+# extractor's figure instead.
 COMPRESSION_PLOT := build/compression_plot
+COMPRESSION_CASE := lopeak_0.4472_rload_100.0
 compression-plot: $(SIM_INPUTS)
 	for corner in typical slow_hot; do for hl in 1 0; do \
 	  signoff sim signoff/prolinea.toml compression --corner $$corner --at hl=$$hl \
-	    --samples 0 -j 1 --out $(COMPRESSION_PLOT)/$${corner}_hl_$$hl; \
-	  grep -q '^op1db_dbm' $(COMPRESSION_PLOT)/$${corner}_hl_$$hl/spec/compression/$${corner}_hl_$$hl.0/post.log \
+	    --at lopeak=0.4472 --at rload=100 --samples 0 -j 1 --out $(COMPRESSION_PLOT)/$${corner}_hl_$$hl; \
+	  grep -q '^op1db_dbm' $(COMPRESSION_PLOT)/$${corner}_hl_$$hl/spec/compression/$${corner}_hl_$$hl.0_$(COMPRESSION_CASE)/post.log \
 	    || exit 1; \
 	done; done
 	$(VENV)/bin/python scripts/plot_compression.py \
-	  typical,1=$(COMPRESSION_PLOT)/typical_hl_1/spec/compression/typical_hl_1.0 \
-	  typical,0=$(COMPRESSION_PLOT)/typical_hl_0/spec/compression/typical_hl_0.0 \
-	  slow_hot,1=$(COMPRESSION_PLOT)/slow_hot_hl_1/spec/compression/slow_hot_hl_1.0 \
-	  slow_hot,0=$(COMPRESSION_PLOT)/slow_hot_hl_0/spec/compression/slow_hot_hl_0.0 \
-	  --out doc/img/compression.png
+	  typical,1=$(COMPRESSION_PLOT)/typical_hl_1/spec/compression/typical_hl_1.0_$(COMPRESSION_CASE) \
+	  typical,0=$(COMPRESSION_PLOT)/typical_hl_0/spec/compression/typical_hl_0.0_$(COMPRESSION_CASE) \
+	  slow_hot,1=$(COMPRESSION_PLOT)/slow_hot_hl_1/spec/compression/slow_hot_hl_1.0_$(COMPRESSION_CASE) \
+	  slow_hot,0=$(COMPRESSION_PLOT)/slow_hot_hl_0/spec/compression/slow_hot_hl_0.0_$(COMPRESSION_CASE) \
+  --out doc/img/compression.png
 
 # Plot conversion gain against temperature at the typical corner in both ranges
 # signoff sim judges every upconv row at each run and exits 1 where a row of the other
@@ -134,8 +136,8 @@ crossings: $(SIM_INPUTS)
 mismatch: $(SIM_INPUTS)
 	signoff sim signoff/prolinea.toml leakage --corner typical --samples 100 \
 	  -j $(JOBS) --out build/mismatch/leakage
-	signoff sim signoff/prolinea.toml compression --corner slow_cold --at hl=1 --samples 20 \
-	  -j $(JOBS) --out build/mismatch/compression
+	signoff sim signoff/prolinea.toml compression --corner slow_cold --at hl=1 --at lopeak=0.4472 \
+	  --at rload=100 --samples 20 -j $(JOBS) --out build/mismatch/compression
 
 clean:
 	rm -rf build
