@@ -106,44 +106,45 @@ three of the 48 figures lay above 0.3.
 ================  ===  ======  ===========  =============  ==========  ==========
 Corner            MOS  vdd     Temperature  res, cap, hbt  Null, hl=1  Null, hl=0
 ================  ===  ======  ===========  =============  ==========  ==========
-ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.200       0.165
-ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.016       0.066
-ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.196       0.187
-ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.000       0.046
+ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.200       0.166
+ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.017       0.065
+ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.196       0.188
+ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.001       0.046
 ss_high_cold_bcs  ss   1.58 V  -40 C        bcs            0.184       0.181
-ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.055       0.010
-ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.101       0.157
-ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.247       0.217
-ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.129       0.201
-ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.231       0.166
-ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.135       0.201
-ss_high_hot_wcs   ss   1.58 V  105 C        wcs            0.236       0.102
-ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.195       0.178
-ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.209       0.170
-ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.157       0.156
-ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.144       0.114
-ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.155       0.185
-ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.084       0.077
-ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.197       0.113
-ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.386 fail  0.312 fail
-ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.138       0.069
-ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.318 fail  0.248
-ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.124       0.091
-ff_high_hot_wcs   ff   1.58 V  105 C        wcs            0.253       0.200
+ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.054       0.010
+ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.103       0.159
+ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.246       0.216
+ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.130       0.202
+ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.230       0.165
+ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.136       0.202
+ss_high_hot_wcs   ss   1.58 V  105 C        wcs            0.236       0.101
+ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.194       0.177
+ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.208       0.169
+ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.156       0.155
+ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.143       0.113
+ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.155       0.184
+ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.083       0.076
+ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.196       0.111
+ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.384 fail  0.310 fail
+ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.137       0.067
+ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.316 fail  0.246
+ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.122       0.090
+ff_high_hot_wcs   ff   1.58 V  105 C        wcs            0.251       0.198
 ================  ===  ======  ===========  =============  ==========  ==========
 
-Three cases miss, all at fast MOS and 105 C with wcs passives and HBT: 0.386 and
-0.312 at 1.43 V in the two ranges, and 0.318 at 1.50 V in high-linearity. There the
+Three cases miss, all at fast MOS and 105 C with wcs passives and HBT: 0.384 and
+0.310 at 1.43 V in the two ranges, and 0.316 at 1.50 V in high-linearity. There the
 primary pair has the least Vds of any case, and the secondary pair's gm3 cannot
 reach the primary's. At 1.43 V its gm3 peaks at 9.4 mS/V^2 against the primary's
 13.9, so a sweep of the secondary gate offset from -40 to +40 mV gave at best 0.299
 before delta was raised hot (ds_null with a DC offset on the secondary gate,
 extracted core). The 12 mV more delta at 105 C that holds the OP1dB with +3 dBm LO
-takes that much more Vds from the primary, and moved the case from 0.352 to 0.386.
+takes that much more Vds from the primary, and moved the case from 0.352 to 0.384.
 A larger secondary pair would mend it, which needs the core redrawn, so the case
-stays open as a finding in the design review. The fast cold cases at 1.43 V are rows
-in the crossings configuration in both ranges, with five fixed-seed mismatch samples
-at bcs, which give at most 0.251.
+stays open as a finding in the design review, and as two rows of the crossings
+configuration that signoff/pending lists. The fast cold cases at 1.43 V are rows in
+the crossings configuration in both ranges, with five fixed-seed mismatch samples at
+bcs, which give at most 0.250.
 
 Mismatch sweeps
 ---------------

@@ -98,7 +98,7 @@ Edge                               Corner        Figure     Limit       Run
 +3 dBm LO into 120 ohm, hl=1       fast_cold     1.598 V    1.6 V       quad_vce_window
 +3 dBm LO into 120 ohm, hl=0       fast_cold     1.575 V    1.6 V       quad_vce_window
 +3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.80 dBm  -6 dBm      op1db_mismatch_lo_high
--3 dBm LO, 100 ohm, hl=1           slow_hot      -4.32 dBm  -6 dBm      compression bench
+-3 dBm LO, 100 ohm, hl=1           slow_hot      -4.29 dBm  -6 dBm      compression bench
 =================================  ============  =========  ==========  =========================
 
 Performance
@@ -106,7 +106,7 @@ Performance
 
 Every figure below is the worst over the five corners of the sign-off (typical, and
 slow_cold, fast_hot, slow_hot and fast_cold as in the table of corners), with the
-corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on the final tree of this release, from
+corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on commit bbfa6f3 of this release, from
 ``signoff run signoff/prolinea.toml``. The source column says what was simulated.
 "Extracted" means the drawn mixer_core from its layout with every other block from
 its schematic. "Model" means the Python model, fitted at each corner to block runs
@@ -123,62 +123,62 @@ of the same CI run.
      - Source
    * - Conversion gain, -20 dBm IF, high-linearity
      - at least 0 dB
-     - +1.31 dB
+     - +1.29 dB
      - slow_hot
      - extracted
    * - Conversion gain, -20 dBm IF, low-power
      - at least -3 dB
-     - -1.80 dB
+     - -1.69 dB
      - slow_hot
      - extracted
    * - Output P1dB, high-linearity
      - at least -6 dBm
-     - -4.79 dBm
+     - -4.74 dBm
      - slow_hot
      - extracted
    * - Output P1dB, 5 mismatch samples, high-linearity
      - at least -6 dBm
-     - -4.04 dBm
+     - -3.87 dBm
      - slow_cold
      - extracted
    * - Quad Vce at the 1 dB point
      - at most 1.6 V
-     - 1.565 V
+     - 1.567 V
      - fast_cold
      - extracted
    * - OIP3, two tones 10 MHz apart, high-linearity (stretch)
      - at least +8 dBm
-     - +6.07 dBm, missed
+     - +6.09 dBm, missed
      - slow_hot
      - model
    * - Supply power, high-linearity
      - at most 30 mW
-     - 28.06 mW
+     - 28.50 mW
      - typical
      - extracted
    * - Supply power, low-power
      - at most 15 mW
-     - 14.29 mW
+     - 14.81 mW
      - typical
      - extracted
    * - Enable edge to RF within 1 dB
      - at most 100 ns
-     - 42.9 ns
+     - 42.5 ns
      - slow_hot, low-power
      - extracted
    * - Power-down supply current
      - at most 10 uA
-     - 3.74 uA
+     - 3.95 uA
      - fast_hot
      - extracted
    * - LO leakage at the RF port, 0 dBm LO, 10 mismatch samples
      - at most -20 dBm
-     - -28.2 dBm
+     - -28.0 dBm
      - typical
      - extracted
    * - Least real admittance at the tank nodes, 1 to 100 GHz
      - at least 0 mS
-     - 0.495 mS
+     - 0.473 mS
      - fast_cold, low-power
      - extracted
    * - Bias start-up, supply ramp and en edge
@@ -188,7 +188,7 @@ of the same CI run.
      - schematic
    * - Model against transistors, conversion gain
      - within 1 dB
-     - 0.28 dB
+     - 0.27 dB
      - slow_hot, low-power
      - model and extracted
    * - Control logic bench and unknown-input test
@@ -207,7 +207,7 @@ gain, enable, leakage and conductance rows in both ranges. Supply power is set a
 typical corner and power-down current at fast_hot. At the typical corner in the
 high-linearity range the gain is +6.67 dB, the lower sideband is 7.5 dB below the
 upper one at the output, and the OP1dB is -2.2 dBm. The low-power range has no
-compression row, and its OP1dB is -8.0 dBm at typical and -11.2 dBm at slow_hot
+compression row, and its OP1dB is -7.9 dBm at typical and -11.2 dBm at slow_hot
 (compression bench, extracted core, ``make compression-plot``).
 
 Corners
@@ -230,9 +230,10 @@ Compression and spectrum
 
 Output power and conversion gain against the available IF power, at typical and at
 slow_hot, the corner of least gain, in both ranges (compression bench, extracted
-core, ``make compression-plot`` on the tree of 2026-12-23 on the final tree of this release). A circle marks each 1 dB
-point. The low-power range has no compression row, and its OP1dB is -8.0 dBm at
-typical and -11.2 dBm at slow_hot.
+core, ``make compression-plot`` on the final tree of this release, after the CI run).
+A circle marks each 1 dB point. The sweep jumps from its reference step at -24 dBm
+to -16 dBm. The low-power range has no compression row, and its OP1dB is -7.9 dBm
+at typical and -11.2 dBm at slow_hot.
 
 .. image:: img/upconv_spectrum.png
 
@@ -253,16 +254,16 @@ follows the pairs' mobility and falls about 0.03 dB/K.
 ===========  ================  ==========  ==============  ==============
 Temperature  High-linearity    Low-power   Power, hl=1     Power, hl=0
 ===========  ================  ==========  ==============  ==============
--40 C        +8.42 dB          +4.26 dB    28.10 mW        14.55 mW
+-40 C        +8.42 dB          +4.26 dB    28.11 mW        14.55 mW
 0 C          +7.42 dB          +3.58 dB    28.34 mW        14.70 mW
-27 C         +6.67 dB          +3.05 dB    28.50 mW        14.81 mW
+27 C         +6.67 dB          +3.05 dB    28.51 mW        14.81 mW
 65 C         +5.53 dB          +2.25 dB    28.71 mW        14.96 mW
-105 C        +4.24 dB          +1.28 dB    28.93 mW        15.12 mW
+105 C        +4.24 dB          +1.28 dB    28.93 mW        15.13 mW
 ===========  ================  ==========  ==============  ==============
 
 If your transmit chain needs a flat output power, plan a gain trim or power control
 of about 4 dB over temperature. The supply power rises with heat. The specification
-sets it at 27 C, and at 105 C the low-power range draws 15.12 mW.
+sets it at 27 C, and at 105 C the low-power range draws 15.13 mW.
 
 Wiring resistance
 -----------------
@@ -284,8 +285,9 @@ of both gate voltages from their bias, at -40, 27 and 105 C (ds_null bench,
 slow_cold, typical and fast_hot, high-linearity, extracted core,
 ``make ds-null-plot``). The secondary pair's gm3 cancels the primary's at the bias
 point. The project holds gm3 of both pairs together to at most 0.3 of the primary's
-alone at every corner in both ranges, and at the two slow cold crossings of process
-and temperature.
+alone at every corner in both ranges, and at the slow cold and fast cold crossings
+of process and temperature from 1.43 to 1.58 V. It misses at fast MOS, 105 C and wcs
+passives below 1.58 V (Open items).
 
 Model
 -----
@@ -309,25 +311,25 @@ noise at RF and the noise figure (NF) are estimates.
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +6.64        +6.67                0.03   +8.37   -2.2    -155.9       11.4
-slow_cold   +6.21        +6.08                0.13   +6.94   -3.7    -157.8       10.0
-fast_hot    +6.01        +6.17                0.16   +9.32   -1.2    -154.7       13.3
-slow_hot    +1.46        +1.31                0.16   +6.07   -4.5    -158.5       14.1
-fast_cold   +9.71        +9.86                0.15   +9.56   -1.0    -155.1       9.1
+typical     +6.64        +6.67                0.03   +8.36   -2.2    -155.9       11.4
+slow_cold   +5.97        +5.81                0.15   +6.97   -3.6    -157.8       10.2
+fast_hot    +6.26        +6.46                0.20   +9.53   -1.1    -154.7       13.1
+slow_hot    +1.45        +1.29                0.16   +6.09   -4.5    -158.4       14.1
+fast_cold   +9.77        +9.92                0.15   +9.55   -1.0    -155.1       9.1
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +2.96        +2.95                0.01   +2.29   -8.2    -159.2       11.8
-slow_cold   +1.86        +1.81                0.05   +1.68   -8.9    -161.9       10.3
-fast_hot    +3.10        +3.14                0.04   +3.37   -7.2    -157.2       13.7
-slow_hot    -1.53        -1.80                0.28   -0.19   -10.7   -161.1       14.4
-fast_cold   +5.55        +5.65                0.10   +3.45   -7.0    -159.0       9.4
+typical     +3.07        +3.05                0.01   +2.33   -8.2    -159.2       11.7
+slow_cold   +1.72        +1.70                0.02   +1.74   -8.8    -161.9       10.4
+fast_hot    +3.53        +3.53                0.00   +3.39   -7.2    -157.2       13.3
+slow_hot    -1.43        -1.69                0.27   -0.16   -10.7   -161.1       14.3
+fast_cold   +5.72        +5.78                0.06   +3.47   -7.0    -159.0       9.3
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
-The model's LO feedthrough of the balanced circuit is -53.8 dBm at worst
+The model's LO feedthrough of the balanced circuit is -53.9 dBm at worst
 (slow_cold, high-linearity).
 
 The OIP3 takes the third-order products of the drain current from the two-tone run
@@ -358,18 +360,20 @@ Open items
 These items are not met or not built, and stand in signoff/pending or are stated
 here plainly.
 
-- The planted fault secondary_reference_density (QV2 drawn with eight emitters) is
-  no longer caught. Since the secondary gate is pulled a third of the way toward a
-  MOS diode, it moves the null only to 0.274 at worst over the five corners, inside
-  the row's 0.3. It stands in signoff/pending as a miss, so
-  ``signoff run signoff/prolinea.toml`` ends SIGNOFF OPEN. The planted fault
-  mos_reference_density on the new diode is caught at 0.604.
-- The stretch row oip3_hl is missed at slow_hot (+6.07 dBm) and slow_cold
-  (+6.94 dBm) and met at the other three corners. It gates nothing.
+- The null misses at fast MOS, 105 C and wcs passives: 0.384 and 0.310 at 1.43 V
+  in the two ranges and 0.316 at 1.50 V in high-linearity (``make ds-null-supply``,
+  doc/crossings.rst). There the secondary pair's gm3 cannot reach the primary's at
+  any gate bias, and a larger secondary pair needs the core redrawn. The project's
+  null row holds at the five corners and at the slow cold and fast cold crossings.
+- The gain at slow_hot with the wiring's resistance extracted is an estimate, about
+  0.4 dB below the table (Wiring resistance above).
+- The stretch row oip3_hl is missed at slow_hot (+6.09 dBm) and slow_cold
+  (+6.97 dBm) and met at the other three corners. It gates nothing.
 - The noise figures are estimates from the transconductance stage alone.
 - The low-power range has no compression row.
-- The worst LO leakage sample of ten is 8.2 dB inside the limit. A 100-sample sweep
-  (``make mismatch``) was last run before the secondary gate change, and its worst
-  sample was then 3.7 dB inside.
+- The worst LO leakage sample of ten is 8.0 dB inside the limit. A 100-sample
+  sweep (``make mismatch``) was last run before the secondary gate was pulled
+  toward a MOS diode, and its worst sample was then 3.7 dB inside.
 - The crossing tables in doc/crossings.rst were run before the secondary gate
-  change. Only the rows kept in signoff/crossings.toml were run after it.
+  changes. Only the rows kept in signoff/crossings.toml and the supply table were
+  run after them.

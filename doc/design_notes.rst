@@ -350,9 +350,10 @@ The gate is now fed from vdd through RV2V (4.0 kohm, 270 uA at typical), and the
 sink MNV2 was raised from 15 to 32 fingers to take that current back. The pull
 toward the MOS diode went from a third to about half (RV2M 2.9 to 1.1 kohm), and the
 high-linearity extra sink from one to three fingers. The worst null ratio over the
-five corners and seven other supply and crossing cases is 0.22, and five fixed-seed mismatch samples at
-ff, 1.43 V, -40 C give at most 0.263 (ds_null, extracted core). The supply table in
-the crossing notes has every case.
+five corners and seven other supply and crossing cases was then 0.22, and five
+fixed-seed mismatch samples at ff, 1.43 V, -40 C gave at most 0.263 (ds_null,
+extracted core). The change to delta below took slow_hot to 0.247 in the CI run of
+this release. The supply table in the crossing notes has every case.
 
 Three cuts on the way failed. Feeding RV2V with a flat sink alone gave a worst null
 of 0.33, because the larger sink carried the CTAT reference's MOS corner into the
@@ -366,7 +367,7 @@ low-power supply power at typical is 14.82 mW against the specification's 15 mW.
 
 The planted eight-emitter QV2 still moves the null too little to trip the null row at
 the five corners (0.235 at worst). It is caught instead by the secondary current row
-at slow_cold in high-linearity, 24.9 uA against the window's 26.7 uA, because that
+at slow_cold in high-linearity, 25.0 uA against the window's 26.7 uA in the CI run, because that
 gate would lose the null at ss, 1.43 V, -40 C with bcs passives.
 
 Quad saturation with +3 dBm LO

@@ -135,7 +135,8 @@ A finding whose test is not built yet names the pending entry that holds it open
      - The project's rows ds_null_ratio and the model's own gain row, each with its
        planted fault.
      - Row ds_null_ratio in both ranges with the planted fault
-       secondary_reference_density; row model_gain_hl with the planted fault
+       mos_reference_density; row secondary_current_slow_cold_hl with the planted
+       fault secondary_reference_density; row model_gain_hl with the planted fault
        tank_capacitor_doubled.
    * - R17
      - The gain and null corner, slow and hot at low supply, was not among the
@@ -190,7 +191,7 @@ A finding whose test is not built yet names the pending entry that holds it open
      - The secondary gate is fed from vdd through RV2V, so it follows the supply by
        0.17 V a volt, with a stronger pull toward the MOS diode and a larger
        high-linearity step. At fast MOS, 105 C and wcs passives the null stays
-       open: 0.386 at 1.43 V, where no secondary gate reaches 0.3, and 0.318 at
+       open: 0.384 at 1.43 V, where no secondary gate reaches 0.3, and 0.316 at
        1.50 V (crossing notes). It needs a larger secondary pair in the core.
      - Rows ds_null_ratio_ff_low_cold_bcs (five fixed-seed samples) and
        ds_null_ratio_ff_low_cold_wcs in the crossings configuration; the supply

@@ -23,7 +23,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2 w=25.6e-6 l=25.6e-6 model=cap_cm
 C {lab_pin.sym} 300 170 0 1 {name=l5 lab=lo_n}
 C {lab_pin.sym} 300 230 0 1 {name=l6 lab=lon}
 T {1 pF, 7 ohm at 21.6 GHz} 360 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=1e-6 l=1.86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R2 w=1e-6 l=1.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 600 30 0 1 {name=l8 lab=lbd}
 T {0.55 kohm, with R2T about 0.77 kohm: 100 uA sets delta to 0.077 V at 27 C} 660 -20 0 0 0.2 0.2 {}
