@@ -69,8 +69,9 @@ switch a known state for ``hl`` at 0, 1, x or z while ``en`` is low.
 Operating conditions
 --------------------
 
-The mixer meets every row of the performance table inside this window. Its edges
-are held by rows of their own at the corner where each is worst.
+The performance table holds at 0 dBm LO into 100 ohm. The window's edges are held by
+rows of their own at the corner where each is worst, and the table after the next
+paragraph gives their figures with the gain at the lowest LO level.
 
 =========================  ==================================================
 Condition                  Range
@@ -84,7 +85,9 @@ LO                         21.6 GHz, -3 to +3 dBm (0 dBm nominal), 100 ohm
 Load                       100 to 120 ohm differential
 =========================  ==================================================
 
-The window is set by the quad's breakdown and by its saturation. In the kit's model
+The figures of the rows come from the CI run, and those of the lowest LO level from
+runs of the compression bench at slow_hot on the final tree, after R2 was trimmed
+by 0.02 um. The window is set by the quad's breakdown and by its saturation. In the kit's model
 the quad's base current reverses at 1.606 to 1.614 V at the fast corners, so the
 quad's collector-emitter voltage must stay at most 1.6 V at the 1 dB point. It is
 largest fast and cold, with the highest LO level, load and IF drive. At the other
@@ -99,6 +102,8 @@ Edge                               Corner        Figure     Limit       Run
 +3 dBm LO into 120 ohm, hl=0       fast_cold     1.575 V    1.6 V       quad_vce_window
 +3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.80 dBm  -6 dBm      op1db_mismatch_lo_high
 -3 dBm LO, 100 ohm, hl=1           slow_hot      -4.29 dBm  -6 dBm      compression bench
+-3 dBm LO, gain at -24 dBm, hl=1   slow_hot      +0.47 dB   0 dB        compression bench
+-3 dBm LO, gain at -24 dBm, hl=0   slow_hot      -2.08 dB   -3 dB       compression bench
 =================================  ============  =========  ==========  =========================
 
 Performance
