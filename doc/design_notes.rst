@@ -383,3 +383,30 @@ conductance at fast_cold. R2 is now 0.55 kohm of rppd in series with 0.22 kohm o
 rsil (R2T), sized so that delta stays as it was at fast_cold, where the quad's Vce is
 largest, and rises 12 mV at slow_hot. The samples now give at least -5.80 dBm, and the
 gain at slow_hot moved by 0.0007 dB, which a 0.02 um shorter RV2V took back.
+
+Enable runs stopped by count
+----------------------------
+
+The first cut of the enable deck's stop loop summed each time step wholly into one
+416.67 ps window, which put about 0.03 dB of noise on a window's amplitude against a
+0.02 dB margin to the stop band. Each step now counts only its part inside the
+window, which leaves under 0.003 dB. The same cut also failed with "vector pause is
+not available", because vectors made with ``let`` before the second transient are
+not seen once it starts, so they are now made after it starts. Measured in pairs on
+one netlist, the finished deck cut a run's user time to 0.53 of the old deck at
+slow_cold and 0.41 at fast_hot, with the same settle times (enable, hl=0, extracted
+core). In the CI run of this release each time point cost about 1.6 times as much,
+and CI took 42 min 59 s with the longest run at 1101 s, over the 25 minutes and
+8 minutes aimed at. The slow corners run to about 90 ns after the edge, because the
+envelope overshoots by up to 0.43 dB after it settles and takes 40 ns to come back
+within 0.1 dB of the reference.
+
+Plot targets and rows of one corner
+-----------------------------------
+
+signoff sim runs every row of a bench at the corners it is given. Once the secondary
+current rows each named one corner, ``make ds-null-plot`` stopped on signoff's exit
+status at every corner, and the window rows made ``make compression-plot`` run each
+corner three times, once for each LO level and load that a row names. The plot
+target now checks each run by the null ratio that it printed, and the compression
+and mismatch targets give the LO level and load.

@@ -2,27 +2,18 @@
 """Tabulate the DS null at the supply corners"""
 import argparse
 import csv
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+# run-folder helpers from the project root
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from prolinea.runs import RunError, finite, last_match, rst_table
+
 LIMIT = 0.3
 RANGES = (1, 0)
 HEADINGS = ["Corner", "MOS", "vdd", "Temperature", "res, cap, hbt", "Null, hl=1", "Null, hl=0"]
-
-
-class RunError(Exception):
-    pass
-
-
-def rst_table(headings, rows):
-    widths = [max(len(row[column]) for row in [headings] + rows) for column in range(len(headings))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-             for row in [headings] + rows]
-    return "\n".join([rule, lines[0], rule] + lines[1:] + [rule])
 
 
 def read_values(folder):
@@ -41,24 +32,17 @@ def read_values(folder):
     return values
 
 
-def setting(deck, pattern, run):
-    found = re.findall(pattern, deck, re.M)
-    if not found:
-        raise RunError(f"{run}: run.sp has no line matching {pattern}")
-    return found[-1]
-
-
 def check_conditions(run, corner, hl):
     """Check that the run's deck used the corner's models, supply, temperature and range."""
     deck = (run / "run.sp").read_text()
     used = {
-        "process": setting(deck, r"^\.lib \S+cornerMOSlv\.lib mos_(\w+)", run),
-        "res": setting(deck, r"^\.lib \S+cornerRES\.lib res_(\w+)", run),
-        "cap": setting(deck, r"^\.lib \S+cornerCAP\.lib cap_(\w+)", run),
-        "hbt": setting(deck, r"^\.lib \S+cornerHBT\.lib hbt_(\w+)", run),
-        "vdd": float(setting(deck, r"^\.param vdd=(\S+)", run)),
-        "temp": float(setting(deck, r"^\.temp\s+(\S+)", run)),
-        "hl": float(setting(deck, r"^\.param hl=(\S+)", run)),
+        "process": last_match(r"^\.lib \S+cornerMOSlv\.lib mos_(\w+)", deck, run / "run.sp"),
+        "res": last_match(r"^\.lib \S+cornerRES\.lib res_(\w+)", deck, run / "run.sp"),
+        "cap": last_match(r"^\.lib \S+cornerCAP\.lib cap_(\w+)", deck, run / "run.sp"),
+        "hbt": last_match(r"^\.lib \S+cornerHBT\.lib hbt_(\w+)", deck, run / "run.sp"),
+        "vdd": float(last_match(r"^\.param vdd=(\S+)", deck, run / "run.sp")),
+        "temp": float(last_match(r"^\.temp\s+(\S+)", deck, run / "run.sp")),
+        "hl": float(last_match(r"^\.param hl=(\S+)", deck, run / "run.sp")),
     }
     wanted = {key: corner[key] for key in ("process", "res", "cap", "hbt", "vdd", "temp")}
     wanted["hl"] = hl
@@ -99,12 +83,7 @@ def main():
                 if (corner["name"], hl) not in values:
                     raise RunError(f"{corner['name']} hl={hl} has no ds_null_ratio in {args.folder}")
                 text, run = values[(corner["name"], hl)]
-                try:
-                    ratio = float(text)
-                except ValueError:
-                    raise RunError(f"{run}: null ratio {text!r} is not a number") from None
-                if not math.isfinite(ratio):
-                    raise RunError(f"{run}: null ratio {text}")
+                ratio = finite(text, f"{run}: null ratio")
                 extracted = check_conditions(run, corner, hl)
             except (RunError, OSError, ValueError) as error:
                 print(f"failed: {error}")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Plot conversion gain against temperature"""
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -10,44 +9,19 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+# run-folder helpers from the project root
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from prolinea.runs import RunError, finite, last_match, rst_table
+
 RANGES = {1: "high-linearity", 0: "low-power"}
 STYLES = {1: "-", 0: "--"}
-
-
-class RunError(Exception):
-    pass
-
-
-def found(pattern, text, where):
-    match = re.findall(pattern, text, re.M)
-    if not match:
-        raise RunError(f"{where}: nothing matches {pattern}")
-    return match[-1]
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise RunError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
-def rst_table(headings, rows):
-    widths = [max(len(row[column]) for row in [headings] + rows) for column in range(len(headings))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-             for row in [headings] + rows]
-    return "\n".join([rule, lines[0], rule] + lines[1:] + [rule])
 
 
 def read_run(run):
     """Return temperature, range, gain, power and core of one upconv run."""
     deck = (run / "run.sp").read_text()
-    temperature = number(found(r"^\.temp\s+(\S+)", deck, run / "run.sp"), run)
-    hl = int(number(found(r"^\.param hl=(\S+)", deck, run / "run.sp"), run))
+    temperature = finite(last_match(r"^\.temp\s+(\S+)", deck, run / "run.sp"), run)
+    hl = int(finite(last_match(r"^\.param hl=(\S+)", deck, run / "run.sp"), run))
 
     # check that ngspice ran at the deck's temperature
     log = (run / "run.log").read_text(errors="replace")
@@ -57,8 +31,8 @@ def read_run(run):
 
     # take the extractor's figures
     post = (run / "post.log").read_text(errors="replace")
-    gain = number(found(r"^gain_db\s*=\s*(\S+)\s*$", post, run / "post.log"), run)
-    power = number(found(r"^power_mw\s*=\s*(\S+)\s*$", post, run / "post.log"), run)
+    gain = finite(last_match(r"^gain_db\s*=\s*(\S+)\s*$", post, run / "post.log"), run)
+    power = finite(last_match(r"^power_mw\s*=\s*(\S+)\s*$", post, run / "post.log"), run)
     extracted = "mixer_core, extracted" in (run / "cells.spice").read_text()
     return temperature, hl, gain, power, "extracted core" if extracted else "schematic core"
 

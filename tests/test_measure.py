@@ -230,21 +230,18 @@ def test_enable_command_measures_from_the_edge(tmp_path):
     assert float(figures(result)["settle_ns"]) == pytest.approx(15.09, abs=0.45)
 
 
-def test_enable_command_fails_on_an_unsettled_tail(tmp_path):
+@pytest.mark.parametrize("tau, stop, message", [
     # inside 1 dB at the end of the record, but its last 24 windows are not within 0.1 dB
-    enable_records(tmp_path, tau=5e-9, stop=27.001e-9)
+    (5e-9, 27.001e-9, "the record ends before the envelope settled"),
+    # still outside 1 dB at the end of the record
+    (30e-9, 40e-9, "still"),
+])
+def test_enable_command_fails_on_an_unsettled_record(tmp_path, tau, stop, message):
+    enable_records(tmp_path, tau=tau, stop=stop)
     result = run_enable(tmp_path)
     assert result.returncode != 0
     assert "settle_ns" not in result.stdout
-    assert "the record ends before the envelope settled" in result.stderr
-
-
-def test_enable_command_fails_when_the_record_ends_outside_the_band(tmp_path):
-    enable_records(tmp_path, tau=30e-9, stop=40e-9)
-    result = run_enable(tmp_path)
-    assert result.returncode != 0
-    assert "settle_ns" not in result.stdout
-    assert "still" in result.stderr
+    assert message in result.stderr
 
 
 def test_enable_command_fails_on_missing_or_garbled_records(tmp_path):
