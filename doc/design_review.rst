@@ -189,10 +189,11 @@ A finding whose test is not built yet names the pending entry that holds it open
        because the primary's Vds follows the supply and the secondary gate did not.
      - serious
      - The secondary gate is fed from vdd through RV2V, so it follows the supply by
-       0.17 V a volt, with a stronger pull toward the MOS diode and a larger
-       high-linearity step. At fast MOS, 105 C and wcs passives the null stays
-       open: 0.384 at 1.43 V, where no secondary gate reaches 0.3, and 0.316 at
-       1.50 V (crossing notes). It needs a larger secondary pair in the core.
+       0.17 V a volt (bias generator at typical, 1.43 and 1.58 V, schematic), with
+       a stronger pull toward the MOS diode and a larger high-linearity step. At
+       fast MOS, 105 C and wcs passives the null stays open: 0.384 at 1.43 V,
+       where no secondary gate held it, and 0.316 at 1.50 V (``make
+       ds-null-supply``, extracted core). It needs a larger secondary pair.
      - Rows ds_null_ratio_ff_low_cold_bcs (five fixed-seed samples) and
        ds_null_ratio_ff_low_cold_wcs in the crossings configuration; the supply
        table from ``make ds-null-supply``; rows secondary_current_* for the
@@ -204,14 +205,16 @@ A finding whose test is not built yet names the pending entry that holds it open
      - An operating window in the datasheet: LO -3 to +3 dBm, load 100 to 120 ohm,
        IF at most -10 dBm. An R2 all in rsil made delta smaller cold and took 15 mV
        off the cold Vce, but cost 0.004 dB of gain at slow_hot and 0.006 mS of
-       conductance at fast_cold, so delta stays as it was at fast_cold.
+       conductance at fast_cold (upconv, compression and stability benches,
+       extracted core), so delta stays as it was at fast_cold.
      - Row quad_vce_window at fast_cold in both ranges, +3 dBm LO into 120 ohm.
    * - R25
      - With +3 dBm LO the OP1dB at slow_hot fell to -5.83 dBm, and -5.98 dBm in the
        worst of five mismatch samples.
      - minor
      - A part of R2 in rsil raises delta by 12 mV at slow_hot and leaves it at
-       fast_cold, which gains 0.14 to 0.23 dB of OP1dB there with +3 dBm LO.
+       fast_cold, which gains 0.14 to 0.23 dB of OP1dB there with +3 dBm LO
+       (compression bench, slow_hot, nominal and five samples, extracted core).
      - Row op1db_mismatch_lo_high at slow_hot, +3 dBm LO, five fixed-seed samples.
    * - R26
      - Wire resistance is not extracted. With it the high-linearity gain at slow_hot
