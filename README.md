@@ -73,7 +73,7 @@ The core is 44.5 by 36 um. The primary and secondary pairs are rows of single-fi
 
 The derivative-superposition null holds in both ranges at the five corners and at the slow cold and fast cold crossings, from 1.43 to 1.58 V. The secondary gate is an npn13G2 Vbe less an I·R drop with a PTAT share, pulled about half way toward a low-density NMOS diode so that it follows the MOS corner, and fed from the supply through RV2V so that it follows the primary pair's Vds (doc/design_notes.rst). The null misses at fast MOS, 105 C and wcs passives below 1.58 V, where the secondary pair cannot reach the primary's gm3 at any gate bias (doc/crossings.rst).
 
-A second clean-clone CI run on commit 6dbd47d, the tree after the R2 trim and the script clean-up, was green too (6 passed, 0 failed, `bash .ci/run` with an empty HOME on 8 cores). It took 40 min 20 s, with `signoff run signoff/prolinea.toml` at 2279 s, SIGNOFF PASS with all four faults caught, crossings.toml SIGNOFF OPEN for its two pending rows, and the longest run 981 s (enable, slow_hot, low-power). In it the quad's Vce at fast_cold was 1.5665 V, quad_vce_window 1.5963 V, op1db_mismatch_lo_high -5.807 dBm and the null 0.246 at slow_hot, with every other row as in the table above within 0.01 of its last digit. Only the wording of a pending reason and of the design review changed after it.
+A second clean-clone CI run on commit 6dbd47d, the tree after the R2 trim and the script clean-up, was green too (6 passed, 0 failed, `bash .ci/run` with an empty HOME on 8 cores). It took 40 min 20 s, with `signoff run signoff/prolinea.toml` at 2279 s, SIGNOFF PASS with all four faults caught, crossings.toml SIGNOFF OPEN for its two pending rows, and the longest run 981 s (enable, slow_hot, low-power). In it the quad's Vce at fast_cold was 1.5665 V, quad_vce_window 1.5963 V, op1db_mismatch_lo_high -5.807 dBm and the null 0.246 at slow_hot, and no figure in its values.csv moved by more than 0.012 against the first run (a leakage sample, in dB). Only the wording of a pending reason and of the design review changed after it.
 
 CI took 42 min 59 s on 8 cores in the clean-clone run of commit bbfa6f3, of which `signoff run signoff/prolinea.toml` took 2449 s (2151 s of rows and 297 s of planted faults), signoff/mixer_core.toml 37 s and signoff/crossings.toml 38 s. This misses the 25 minutes that this release aimed at. By the file times of their run folders, the ten enable runs took 133 of the 239 minutes that the spec runs spent, one core each, and the compression runs 79. The longest single run is an enable run, 1101 s at slow_hot in low-power, which misses the aim of 8 minutes a run. The enable runs now stop by count once the last 24 windows lie within 0.08 dB of the reference level, and the post-processing fails unless they lie within 0.1 dB. Measured in pairs on the same netlist on this machine, that cut one run's time points from 172 to 116 thousand at slow_cold and from 137 to 64 thousand at fast_hot, and its user time to 0.53 and 0.41 of the old deck. In CI each point cost about 1.6 times what it did in those paired runs, with every core busy. The compression bench now jumps from its reference step to -16 dBm, which leaves every 1 dB point unchanged (-5.8168 dBm at slow_hot with +3 dBm LO with and without the jump) and takes a quarter to a third of the steps off each run.
 
