@@ -4,7 +4,7 @@ Output compression in steps of IF power
 .include fixture.spice
 .param hl=1 ifpeak=14.14m lopeak=0.4472 rload=100
 .csparam load_ohms={rload}
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supplies
 vsup vdd 0 {vdd}

@@ -3,7 +3,7 @@ Power-down supply current
 .include ../spice/leaves.spice
 .include fixture.spice
 .param hl=1 release=0
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supplies
 vsup vdd 0 {vdd}

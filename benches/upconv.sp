@@ -3,7 +3,7 @@ Upconversion of one IF tone
 .include ../spice/leaves.spice
 .include fixture.spice
 .param hl=1
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supplies
 vsup vdd 0 {vdd}

@@ -410,3 +410,60 @@ status at every corner, and the window rows made ``make compression-plot`` run e
 corner three times, once for each LO level and load that a row names. The plot
 target now checks each run by the null ratio that it printed, and the compression
 and mismatch targets give the LO level and load.
+
+Integration error in the whole-circuit benches
+----------------------------------------------
+
+The whole-circuit benches ran with gear integration at a relative tolerance of
+1e-4, which the kit's MOS models needed to avoid stopping on too small a time
+step. Gear's second order damps a 24 GHz tone a little on every step, and at
+this tolerance it read the gain 0.16 dB low and the quad's Vce 7 mV low. Runs
+of the same bench at tighter tolerances and with trapezoidal integration agree
+with each other and not with the release figures (single runs, extracted core):
+
+====================  ==============  ===============  ===============
+Run                   Gain, slow_hot  OP1dB, slow_hot  Vce, window row
+====================  ==============  ===============  ===============
+gear, 1e-4 (release)  +1.292 dB       -4.742 dBm       1.5963 V
+gear, 3e-5                            -4.621 dBm       1.6028 V
+gear, 1e-5            +1.456 dB       -4.649 dBm
+trapezoidal, 1e-4     +1.453 dB       -4.708 dBm       1.6030 V
+trapezoidal, 3e-5     +1.467 dB       -4.676 dBm       1.6048 V
+====================  ==============  ===============  ===============
+
+The gain and OP1dB were pessimistic, but the quad's Vce in the window row
+(fast_cold, high-linearity, +3 dBm LO into 120 ohm) was above its 1.6 V limit
+once the error was removed. The upconv, compression, enable, power-down and
+leakage benches and the model's transient block runs now use trapezoidal
+integration at 1e-4, which is as close to the tight runs as gear at 1e-5 and
+takes about 0.7 of the time of gear at 1e-4. No run stopped on its time step
+at the five corners.
+
+R2 in lo_input was then cut from 1.84 to 0.8 um and R2T lengthened from 14.9
+to 30.5 um, so more of the delta resistance is rsil, whose resistance rises
+with heat. Delta went from 0.070 to 0.060 V at fast_cold and stayed at 0.101 V
+at slow_hot, and the window row's Vce fell to 1.5917 V (signoff run of signoff/prolinea.toml on this
+tree, extracted core). The smaller delta costs
+0.003 mS of the tank's least conductance at fast_cold in low-power (0.473 to
+0.469 mS, stability bench) and 0.012 dB of OP1dB at slow_cold.
+
+Enable tail from the gate-bias resistors
+----------------------------------------
+
+The enable runs at the slow corners ran to 90 ns after the edge, because the
+envelope overshot by up to 0.49 dB (slow_cold, low-power) and came back within
+0.1 dB only 40 ns later. A run that saved the bias nodes showed vb1 and the
+primary gates still 30 mV low 45 ns after the edge, and closing in with a time
+constant of about 10 ns: the 2 pF DC blocks of the primary gates charged from
+vb1 through the 3 kohm gate-bias resistors. Those resistors (R2 and R3 in
+if_input) are now 0.75 kohm, and the termination R1 was lengthened from 1.3 to
+1.37 um so that the IF input keeps its gain (+6.78 dB at typical, hl=1, upconv,
+extracted core). At slow_cold in low-power the settle time went from 33.3 to
+29.6 ns and the record from 87.5 to 62.5 ns after the edge, and at slow_hot from
+42.5 to 38.3 ns and from 90 to 72.5 ns (enable, extracted core, trapezoidal
+integration). The overshoot itself stays, because the low-power gain at slow_cold
+peaks below the final gate bias, so vb1's own charging of the DC blocks still
+sets the tail. The LO leakage at the RF port rose from -54.1 to -49.8 dBm at
+typical (upconv), against the -20 dBm of its row, and the tank's least
+conductance at fast_cold in low-power fell from 0.469 to 0.454 mS (stability),
+against the 0 mS of its row.

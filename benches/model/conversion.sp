@@ -1,6 +1,6 @@
 Conversion into held collectors
 .param hl=1
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supplies and controls
 vsup vdd 0 {vdd}

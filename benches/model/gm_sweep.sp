@@ -1,6 +1,6 @@
 Transconductance stage, one IF tone in power steps
 .param hl=1 ifpeak=14.14m
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supplies and controls
 vsup vdd 0 {vdd}

@@ -1,6 +1,6 @@
 Transconductance stage, two IF tones 10 MHz apart
 .param hl=1 tone=44.72m
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supplies and controls
 vsup vdd 0 {vdd}

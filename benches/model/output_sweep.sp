@@ -1,6 +1,6 @@
 Tank and followers driven by both sidebands in current steps
 .param hl=1 idrive=0.1m
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supplies and controls
 vsup vdd 0 {vdd}
