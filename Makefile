@@ -145,12 +145,13 @@ clean:
 # Draw the core
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/mixer_core.gds doc/img/mixer_core_layout.png
+BLOCKS := mixer_core ef_buffer lc_load lo_input if_input
+layout: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=doc/img/%_layout.png)
 
-# Make the three-emitter npn13G2 from the kit's PCell
-build/layout/npn13g2_nx3.gds: layout/npn13g2_cell.py
+# Make the three- and four-emitter npn13G2 from the kit's PCell
+build/layout/npn13g2_nx%.gds: layout/npn13g2_cell.py
 	@mkdir -p $(@D)/tmp
-	TMPDIR=$(abspath $(@D)/tmp) $(KLAYOUT_PYTHON) $< $@
+	TMPDIR=$(abspath $(@D)/tmp) $(KLAYOUT_PYTHON) $< $@ $*
 
 # Draw the core in Magic, then add the centroid marks on TEXT (63/0)
 build/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_marks.py build/layout/npn13g2_nx3.gds
@@ -160,9 +161,26 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_marks.py build/lay
 	@test -s $(@D)/mixer_core_magic.gds || (echo "magic wrote no GDS, see $(@D)/magic.log" && exit 1)
 	$(KLAYOUT_PYTHON) layout/add_marks.py $(@D)/mixer_core_magic.gds $(@D)/mixer_core_marks.txt $@
 
-doc/img/mixer_core_layout.png: build/layout/mixer_core.gds layout/plot_layout.py
+# Draw the buffer in Magic, then add its centroid marks
+build/layout/ef_buffer.gds: layout/ef_buffer.tcl layout/add_marks.py build/layout/npn13g2_nx4.gds
+	rm -f $(@D)/ef_buffer_magic.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ef_buffer.tcl) > ef_buffer_magic.log 2>&1 < /dev/null
+	@grep '^layout:' $(@D)/ef_buffer_magic.log
+	@test -s $(@D)/ef_buffer_magic.gds || (echo "magic wrote no GDS, see $(@D)/ef_buffer_magic.log" && exit 1)
+	$(KLAYOUT_PYTHON) layout/add_marks.py $(@D)/ef_buffer_magic.gds $(@D)/ef_buffer_marks.txt $@ ef_buffer
+
+# Draw the load and the two input networks in Magic
+build/layout/lc_load.gds build/layout/lo_input.gds build/layout/if_input.gds: build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*_magic.log 2>&1 < /dev/null
+	@grep '^layout:' $(@D)/$*_magic.log
+	@test -s $@ || (echo "magic wrote no GDS, see $(@D)/$*_magic.log" && exit 1)
+
+doc/img/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
-# Check the common centroids of the drawn core
-centroid: build/layout/mixer_core.gds
-	$(KLAYOUT_PYTHON) scripts/centroid_check.py $<
+# Check the common centroids of the drawn core and buffer
+centroid: build/layout/mixer_core.gds build/layout/ef_buffer.gds
+	$(KLAYOUT_PYTHON) scripts/centroid_check.py build/layout/mixer_core.gds
+	$(KLAYOUT_PYTHON) scripts/centroid_check.py build/layout/ef_buffer.gds

@@ -1,4 +1,4 @@
-# Mixer core layout picture
+# Layout picture of a drawn block
 import os
 import sys
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Common-centroid check of a drawn core"""
+"""Common-centroid check of a drawn block"""
 import argparse
 import math
 import re
@@ -13,9 +13,13 @@ GATPOLY = (5, 0)
 EMWIND = (33, 0)
 TEXT = (63, 0)
 
-# Matched groups and whether their rows end in dummies
-GROUPS = {"primary": True, "secondary": True, "quad": False}
-LABEL = re.compile(r"^(primary|secondary|quad):(a|b|dummy)$")
+# Matched groups of each drawn cell: rows that end in dummies, or a group
+# whose own centroid must sit on the common centroid of another
+GROUPS = {
+    "mixer_core": {"primary": {"dummies": True}, "secondary": {"dummies": True}, "quad": {}},
+    "ef_buffer": {"sink": {"dummies": True}, "diode": {"centre_of": "sink"}},
+}
+LABEL = re.compile(r"^(\w+):(a|b|dummy|centre)$")
 
 
 class CheckError(Exception):
@@ -33,7 +37,7 @@ def device_polygons(layout, top):
     return list(gates.each()) + list(region(EMWIND).each())
 
 
-def read_marks(layout, top):
+def read_marks(layout, top, groups):
     """Labels on the TEXT layer of the top cell, as (group, half, point)."""
     index = layout.find_layer(*TEXT)
     marks = []
@@ -44,8 +48,10 @@ def read_marks(layout, top):
             continue
         text = shape.text
         match = LABEL.match(text.string)
-        if not match:
+        if not match or match.group(1) not in groups:
             raise CheckError(f"unreadable mark '{text.string}' at {text.x * layout.dbu:.3f}, {text.y * layout.dbu:.3f} um")
+        if (match.group(2) == "centre") != ("centre_of" in groups[match.group(1)]):
+            raise CheckError(f"mark '{text.string}' does not fit group {match.group(1)}")
         marks.append((match.group(1), match.group(2), kdb.Point(text.x, text.y)))
     return marks
 
@@ -103,6 +109,21 @@ def check_group(group, units, needs_dummies, tolerance):
                 raise CheckError(f"{group}: dummy missing at the {end} end of the row at y = {y:.3f} um")
 
 
+def check_centre(group, reference, units, tolerance):
+    points = [(x, y) for g, h, x, y in units if g == group]
+    if not points:
+        raise CheckError(f"{group}: no marked units")
+    common = centroid([(x, y) for g, h, x, y in units if g == reference and h in ("a", "b")])
+    own = centroid(points)
+    # Print a negative zero as 0.000
+    common, own = [(x + 0.0, y + 0.0) for x, y in (common, own)]
+    distance = math.dist(own, common)
+    print(f"centroid check: {group}: {len(points)} units, {distance:.3f} um from the common centroid of {reference}")
+    if distance > tolerance:
+        raise CheckError(f"{group}: centroid {distance:.3f} um off the common centroid of {reference} "
+                         f"({group} at {own[0]:.3f}, {own[1]:.3f}; {reference} at {common[0]:.3f}, {common[1]:.3f})")
+
+
 def run(path, cell_name, tolerance):
     layout = kdb.Layout()
     try:
@@ -120,12 +141,18 @@ def run(path, cell_name, tolerance):
         top = layout.cell(tops[0])
     print(f"centroid check: reading {path}, cell {top.name}")
 
-    marks = read_marks(layout, top)
+    groups = GROUPS.get(top.name)
+    if groups is None:
+        raise CheckError(f"no matched groups known for cell {top.name}")
+    marks = read_marks(layout, top, groups)
     if not marks:
         raise CheckError(f"no marks on the TEXT layer of {top.name}")
     units = locate(marks, device_polygons(layout, top), layout.dbu)
-    for group, needs_dummies in GROUPS.items():
-        check_group(group, units, needs_dummies, tolerance)
+    for group, rules in groups.items():
+        if "centre_of" in rules:
+            check_centre(group, rules["centre_of"], units, tolerance)
+        else:
+            check_group(group, units, rules.get("dummies", False), tolerance)
 
 
 def main():

@@ -55,6 +55,19 @@ def build(path, primary="D A B B A A B B A D", secondary="D A B B A D", quad=("a
     layout.write(path)
 
 
+def build_buffer(path, row="D D A B B A C C S S C C A B B A D D"):
+    layout = kdb.Layout()
+    layout.dbu = 0.005
+    top = layout.create_cell("ef_buffer")
+    layers = {layer: layout.layer(*layer) for layer in (ACTIV, GATPOLY, EMWIND, TEXT)}
+
+    # Place the sink row, with the series fingers (S) unmarked
+    marks = {"A": "sink:a", "B": "sink:b", "C": "diode:centre", "D": "sink:dummy", "S": ""}
+    for column, unit in enumerate(row.split()):
+        mos_unit(top, layers, column * PITCH, 0.0, marks[unit])
+    layout.write(path)
+
+
 CASES = {
     "good": {},
     "quad_small_shift": {"quad_shift": 0.04},
@@ -69,6 +82,12 @@ CASES = {
     "quad_missing": {"quad": (None, None, None, None)},
     "unequal_halves": {"primary": "D A B B A A B B A A D"},
 }
+BUFFER_CASES = {
+    "buffer_good": {},
+    "buffer_diode_moved": {"row": "D D A B B A S S C C C C A B B A D D"},
+    "buffer_dummy_missing": {"row": "A B B A C C S S C C A B B A D D"},
+    "buffer_unequal_halves": {"row": "D D A B B A C C S S C C A B B A A D D"},
+}
 
 
 if __name__ == "__main__":
@@ -76,4 +95,7 @@ if __name__ == "__main__":
     os.makedirs(folder, exist_ok=True)
     for name, options in CASES.items():
         build(os.path.join(folder, f"{name}.gds"), **options)
+        print(f"make_layouts: wrote {name}.gds")
+    for name, options in BUFFER_CASES.items():
+        build_buffer(os.path.join(folder, f"{name}.gds"), **options)
         print(f"make_layouts: wrote {name}.gds")

@@ -5,18 +5,22 @@ V {}
 S {}
 E {}
 T {LC load} -300 -200 0 0 0.4 0.4 {}
-T {The 0.45 nH half coils are in the top, because the coil model stays outside every cell. 900 ohm a side sets the loaded Q near 5.5 and damps both modes} 280 -110 0 0 0.2 0.2 {}
-T {about 19 fF across the tank: with the quad collectors, follower bases and wiring it peaks at 24.3 GHz typical, 23.2 GHz slow_hot and 25.4 GHz fast_cold} 580 -80 0 0 0.2 0.2 {}
+T {The 0.45 nH half coils are in the top, because the coil model stays outside every cell. 900 ohm a side sets the loaded Q near 5.5 and damps both modes} 640 -110 0 0 0.2 0.2 {}
+T {about 19 fF across the tank: with the quad collectors, follower bases and wiring it peaks at 24.3 GHz typical, 23.2 GHz slow_hot and 25.4 GHz fast_cold} 380 140 0 0 0.2 0.2 {}
+N 200 -150 600 -150 {lab=vdd}
+N 300 -150 300 -30 {lab=vdd}
+N 600 -150 600 -30 {lab=vdd}
+N 300 30 300 100 {lab=outp}
+N 200 100 420 100 {lab=outp}
+N 600 30 600 100 {lab=outn}
+N 480 100 700 100 {lab=outn}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -60 0 0 {name=p3 lab=outp}
 C {iopin.sym} -300 -40 0 0 {name=p4 lab=outn}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=2e-6 l=6.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=p9 lab=outp}
-C {lab_pin.sym} 300 30 0 1 {name=p10 lab=vdd}
-C {sg13g2_pr/rppd.sym} 450 0 0 0 {name=R2 w=2e-6 l=6.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 450 -30 0 1 {name=p11 lab=outn}
-C {lab_pin.sym} 450 30 0 1 {name=p12 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=p13 lab=outp}
-C {lab_pin.sym} 600 30 0 1 {name=p14 lab=outn}
+C {lab_pin.sym} 200 -150 0 0 {name=p10 lab=vdd}
+C {sg13g2_pr/rppd.sym} 300 0 2 0 {name=R1 w=2e-6 l=6.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 2 0 {name=R2 w=2e-6 l=6.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 450 100 3 0 {name=C1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 100 0 0 {name=p9 lab=outp}
+C {lab_pin.sym} 700 100 0 1 {name=p11 lab=outn}

@@ -1,0 +1,82 @@
+# LC load layout
+
+# Paint helpers
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    label $name center $layer
+    port make
+}
+# Paint a ptap strip, with contacts and Metal1, on the centre line given
+proc tap {x1 y1 x2 y2} {
+    rect ptap [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+    rect ptapc [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    rect metal1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+}
+
+puts "layout: lc_load"
+load lc_load
+snap internal
+
+# Placement: name, generator, lower-left corner in um, parameters
+# The generators place a device by the lower-left corner of its paint. The
+# axis is x = 0: R1 and R2 mirror each other about it, and C1 is centred on it.
+set parts {
+    R1 rppd     -5.35  0.0  {w 2 l 6.7 guard 0 bar 0}
+    R2 rppd      3.35  0.0  {w 2 l 6.7 guard 0 bar 0}
+    C1 cap_cmim -2.35 -5.35 {w 3.5 l 3.5}
+}
+set hints {}
+foreach {name device x y parameters} $parts {
+    puts "layout: placing $name ($device)"
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$device $name {*}$parameters
+    if {$device eq "rppd"} {
+        lappend hints [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 2.2}] [expr {$y + 7.74}]
+    }
+}
+
+# Mark both resistors with EXTBlock
+# Magic's GDS output leaves EXTBlock off rppd, so it is given as a mask hint
+# over each body, with the margins of the kit's PCell.
+property MASKHINTS_EXTBLOCK $hints
+
+# Supply bar across the upper ends
+rect metal2 -5.28 7.185 5.28 8.0
+pin vdd metal2 -0.5 7.185 0.5 8.0
+
+# Drop the lower ends to the capacitor row and stack them to Metal5
+foreach s {-1 1} {
+    set x1 [expr {$s * 3.35}]
+    set x2 [expr {$s * 5.35}]
+    rect metal2 $x1 -3.8 $x2 0.375
+    foreach layer {metal3 metal4 metal5} {rect $layer $x1 -3.8 $x2 -2.2}
+    foreach via {via2 via3 via4} {rect $via $x1 -3.8 $x2 -2.2}
+}
+
+# Join outp to the top plate on TopMetal1
+rect via5 -4.95 -3.4 -3.75 -2.6
+rect metal6 -5.35 -3.82 -1.55 -2.18
+
+# Join outn to the bottom plate on Metal5
+rect metal5 2.0 -3.8 3.35 -2.2
+
+# Bring the outputs out, one each side of the axis
+rect metal2 -7.3 -1.5 -5.35 -0.9
+rect metal2 5.35 -1.5 7.3 -0.9
+pin outp metal2 -7.3 -1.5 -6.8 -0.9
+pin outn metal2 6.8 -1.5 7.3 -0.9
+
+# Tie the substrate around the block
+tap -6.6 -6.6 6.6 -6.6
+tap -6.6 9.0 6.6 9.0
+tap -6.6 -6.6 -6.6 9.0
+tap 6.6 -6.6 6.6 9.0
+pin vss metal1 -0.5 -6.85 0.5 -6.35
+
+puts "layout: writing lc_load.gds"
+gds write lc_load.gds
+quit -noprompt

@@ -1,0 +1,117 @@
+# LO input layout
+
+# Paint helpers
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    label $name center $layer
+    port make
+}
+proc tap {x1 y1 x2 y2} {
+    rect ptap [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+    rect ptapc [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    rect metal1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+}
+# Stack vias from Metal2 up to the layer given
+proc stack {top x1 y1 x2 y2} {
+    foreach via {via2 via3 via4 via5} {
+        rect $via $x1 $y1 $x2 $y2
+        if {$via eq $top} break
+    }
+}
+
+# Make one device cell and keep only its definition
+proc device {name generator args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    set def [lindex [cellname list children lo_input] 0]
+    select cell $name
+    delete
+    cellname rename $def $name
+    if {$generator eq "rppd"} {dict set ::rppd $name [list [dict get $args w] [dict get $args l]]}
+}
+
+# Magic writes rppd without EXTBlock (111/0), so it is added as a mask hint
+# (read in um) over each rppd's pSD, which reaches 0.18 um past the poly,
+# whose heads reach 0.43 um past the body.
+set rppd {}
+set extblock {}
+proc extblock {cell x y turn} {
+    lassign [dict get $::rppd $cell] w l
+    set hx [expr {$w / 2.0 + 0.18}]
+    set hy [expr {$l / 2.0 + 0.61}]
+    if {$turn == 90} {lassign [list $hy $hx] hx hy}
+    lappend ::extblock [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+puts "layout: lo_input"
+load lo_input
+snap internal
+
+# Generate the devices
+device lo_cap cap_cmim w 25.6 l 25.6
+device lo_rterm rppd w 4 l 1.3 guard 0 bar 0
+device lo_rbias rppd w 1 l 0.8 guard 0 bar 0
+device lo_rbase rppd w 1 l 7.5 guard 0 bar 0
+device lo_rsil rsil w 0.5 l 30.5 guard 0 bar 0
+
+# Placement: name, cell, centre, orientation
+# The axis is y = 0. Each upper device has its mirror image below, and the
+# bias chain lies along the axis itself, so lop and lon see the same wiring.
+set placement {
+    R1  lo_rterm   2.6    0.0   0
+    C1  lo_cap    18.4   15.4   0
+    C2  lo_cap    18.4  -15.4   v
+    R2  lo_rbias   7.0    0.0  90
+    R2T lo_rsil  25.0    0.0  90
+    R3  lo_rbase  42.0    5.4   0
+    R4  lo_rbase  42.0   -5.4   v
+}
+puts "layout: placing [expr {[llength $placement] / 5}] devices"
+foreach {name cell x y turn} $placement {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $turn child 0 0
+    if {[dict exists $rppd $cell]} {extblock $cell $x $y $turn}
+}
+
+# Inputs on TopMetal1 into the top plates, the termination below on Metal2
+foreach s {1 -1} name {lo_p lo_n} {
+    rect metal2 0.6 [expr {$s * 0.705}] 2.6 [expr {$s * 16.4}]
+    stack via5 0.6 [expr {$s * 14.4}] 2.6 [expr {$s * 16.4}]
+    rect metal6 -1.25 [expr {$s * 13.4}] 6.6 [expr {$s * 17.4}]
+    pin $name metal6 -1.25 [expr {$s * 13.4}] -0.25 [expr {$s * 17.4}]
+}
+
+# Outputs from the bottom plates on Metal5, down to Metal2 and the base resistors
+foreach s {1 -1} name {lop lon} {
+    rect metal5 31.0 [expr {$s * 13.4}] 36.0 [expr {$s * 17.4}]
+    stack via4 34.0 [expr {$s * 13.4}] 36.0 [expr {$s * 17.4}]
+    rect metal2 34.0 [expr {$s * 14.4}] 45.75 [expr {$s * 16.4}]
+    rect metal2 41.57 [expr {$s * 9.2}] 42.43 [expr {$s * 16.4}]
+    pin $name metal2 44.75 [expr {$s * 14.4}] 45.75 [expr {$s * 16.4}]
+}
+
+# Bias chain on the axis: vdd, R2, lbd, R2T, lob
+rect metal2 -1.25 -0.2 6.5 0.2
+pin vdd metal2 -1.25 -0.2 -0.25 0.2
+rect metal2 7.455 -0.18 9.7 0.18
+rect metal2 40.3 -0.2 45.75 0.2
+rect metal2 41.57 -1.6 42.43 1.6
+pin lob metal2 44.75 -0.2 45.75 0.2
+
+# Substrate ring
+tap -1.0 -30.0 45.5 -30.0
+tap -1.0 30.0 45.5 30.0
+tap -1.0 -30.0 -1.0 30.0
+tap 45.5 -30.0 45.5 30.0
+pin vss metal1 -1.25 -30.25 -0.75 -29.75
+
+property MASKHINTS_EXTBLOCK $extblock
+select top cell
+puts "layout: size [box width] x [box height] um"
+puts "layout: writing lo_input.gds"
+gds write lo_input.gds
+quit -noprompt

@@ -73,6 +73,28 @@ The core is 44.5 by 36 um. The primary and secondary pairs are rows of single-fi
 
 The derivative-superposition null holds in both ranges at the five corners and at the slow cold and fast cold crossings, from 1.43 to 1.58 V. The secondary gate is an npn13G2 Vbe less an I·R drop with a PTAT share, pulled about half way toward a low-density NMOS diode so that it follows the MOS corner, and fed from the supply through RV2V so that it follows the primary pair's Vds (doc/design_notes.rst). The null misses at fast MOS, 105 C and wcs passives below 1.58 V, where the secondary pair cannot reach the primary's gm3 at any gate bias (doc/crossings.rst).
 
+## Drawn blocks
+
+Every block of the signal path but the bias generator and the control logic is drawn, each by its own Magic script in layout/, and `make layout` builds every GDS and picture. Each drawn block has its own configuration of kind analog (signoff/BLOCK.toml) that takes it through the kit's DRC, LVS against its schematic, capacitance extraction and one row on the extracted block at the five corners. The centroid check covers the core's pairs and quad and the buffer's sink row, and each has a planted layout fault that the check catches. signoff/prolinea.toml simulates only mixer_core extracted so far. The other four blocks enter its whole-circuit runs from their schematics, because with all four drawn blocks the gain at slow_hot falls to -2.14 dB in high-linearity and -6.01 dB in low-power, 2.68 dB of it from the buffer's 143 um sink row and 0.76 dB from the load's wiring (signoff/pending).
+
+| Block | Size | Matching | Row of its own configuration | Worst, extracted |
+|---|---|---|---|---|
+| mixer_core | 45.6 by 35.7 um | pairs interdigitated in common centroid with dummies, quad two by two | conversion gain, high-linearity, at least 0 dB (whole circuit) | +1.45 dB, slow_hot |
+| ef_buffer | 147.6 by 42.2 um | followers and dampers mirror-symmetric; one row of 130 fingers, both sinks interleaved, the diode and its series device at the centre, two dummies at each end | each sink's current against 15 times its reference, 0.85 to 1.2 | 1.108, fast_hot |
+| lc_load | 14.6 by 16.2 um | both resistors mirror-symmetric, the capacitor on the axis | resonance with the top's 0.45 nH half coils and 66 fF a side, 22.2 to 26 GHz | 22.33 GHz, slow_hot |
+| lo_input | 47.1 by 60.6 um | mirror-symmetric about the axis | lop against lon at 21.6 GHz, at most 0.1 dB | 0.000 dB |
+| if_input | 56.6 by 144.6 um | mirror-symmetric, both halves of each gate pair alike | secondary against primary gate amplitude at 2.4 GHz, at most 0.1 dB | 0.026 dB, fast_hot |
+
+The figures come from `signoff run` of each configuration on this tree (extracted blocks; the core's row from signoff/prolinea.toml).
+
+![ef_buffer layout, from make layout](doc/img/ef_buffer_layout.png)
+
+![lc_load layout, from make layout](doc/img/lc_load_layout.png)
+
+![lo_input layout, from make layout](doc/img/lo_input_layout.png)
+
+![if_input layout, from make layout](doc/img/if_input_layout.png)
+
 A second clean-clone CI run on commit 6dbd47d, the tree after the R2 trim and the script clean-up, was green too (6 passed, 0 failed, `bash .ci/run` with an empty HOME on 8 cores). It took 40 min 20 s, with `signoff run signoff/prolinea.toml` at 2279 s, SIGNOFF PASS with all four faults caught, crossings.toml SIGNOFF OPEN for its two pending rows, and the longest run 981 s (enable, slow_hot, low-power). In it the quad's Vce at fast_cold was 1.5665 V, quad_vce_window 1.5963 V, op1db_mismatch_lo_high -5.807 dBm and the null 0.246 at slow_hot, and no figure in its values.csv moved by more than 0.012 against the first run (a leakage sample, in dB). Only the wording of a pending reason and of the design review changed after it.
 
 CI took 42 min 59 s on 8 cores in the clean-clone run of commit bbfa6f3, of which `signoff run signoff/prolinea.toml` took 2449 s (2151 s of rows and 297 s of planted faults), signoff/mixer_core.toml 37 s and signoff/crossings.toml 38 s. This misses the 25 minutes that this release aimed at. By the file times of their run folders, the ten enable runs took 133 of the 239 minutes that the spec runs spent, one core each, and the compression runs 79. The longest single run is an enable run, 1101 s at slow_hot in low-power, which misses the aim of 8 minutes a run. The enable runs now stop by count once the last 24 windows lie within 0.08 dB of the reference level, and the post-processing fails unless they lie within 0.1 dB. Measured in pairs on the same netlist on this machine, that cut one run's time points from 172 to 116 thousand at slow_cold and from 137 to 64 thousand at fast_hot, and its user time to 0.53 and 0.41 of the old deck. In CI each point cost about 1.6 times what it did in those paired runs, with every core busy. The compression bench now jumps from its reference step to -16 dBm, which leaves every 1 dB point unchanged (-5.8168 dBm at slow_hot with +3 dBm LO with and without the jump) and takes a quarter to a third of the steps off each run.
