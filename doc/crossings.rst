@@ -96,7 +96,8 @@ Null over the supply range
 --------------------------
 
 The null depends on the supply, because the primary pair's Vds follows it. The
-table below is one run of ``make ds-null-supply`` on the tree of this release,
+table below is one run of ``make ds-null-supply`` on the tree of this release, after
+more of delta was taken from rsil,
 the ds_null bench with the extracted core at 1.43, 1.50 and 1.58 V, at both
 temperature ends, both MOS corners and both passive and HBT corners, in both
 ranges. Before the secondary gate followed the supply, the same run gave 0.340 and
@@ -106,34 +107,34 @@ three of the 48 figures lay above 0.3.
 ================  ===  ======  ===========  =============  ==========  ==========
 Corner            MOS  vdd     Temperature  res, cap, hbt  Null, hl=1  Null, hl=0
 ================  ===  ======  ===========  =============  ==========  ==========
-ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.200       0.166
-ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.017       0.065
-ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.196       0.188
-ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.001       0.046
-ss_high_cold_bcs  ss   1.58 V  -40 C        bcs            0.184       0.181
-ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.054       0.010
-ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.103       0.159
-ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.246       0.216
-ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.130       0.202
-ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.230       0.165
-ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.136       0.202
+ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.213       0.182
+ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.020       0.063
+ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.202       0.199
+ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.003       0.044
+ss_high_cold_bcs  ss   1.58 V  -40 C        bcs            0.186       0.188
+ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.053       0.009
+ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.125       0.184
+ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.246       0.215
+ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.144       0.219
+ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.229       0.165
+ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.144       0.213
 ss_high_hot_wcs   ss   1.58 V  105 C        wcs            0.236       0.101
-ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.194       0.177
-ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.208       0.169
-ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.156       0.155
-ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.143       0.113
-ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.155       0.184
-ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.083       0.076
-ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.196       0.111
-ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.384 fail  0.310 fail
-ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.137       0.067
-ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.316 fail  0.246
-ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.122       0.090
+ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.169       0.149
+ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.204       0.164
+ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.136       0.133
+ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.139       0.108
+ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.140       0.169
+ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.079       0.071
+ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.162       0.070
+ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.384 fail  0.309 fail
+ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.108       0.034
+ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.316 fail  0.245
+ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.099       0.064
 ff_high_hot_wcs   ff   1.58 V  105 C        wcs            0.251       0.198
 ================  ===  ======  ===========  =============  ==========  ==========
 
 Three cases miss, all at fast MOS and 105 C with wcs passives and HBT: 0.384 and
-0.310 at 1.43 V in the two ranges, and 0.316 at 1.50 V in high-linearity. There the
+0.309 at 1.43 V in the two ranges, and 0.316 at 1.50 V in high-linearity. There the
 primary pair has the least Vds of any case, and the secondary pair's gm3 cannot
 reach the primary's. At 1.43 V its gm3 peaks at 9.4 mS/V^2 against the primary's
 13.9, so a sweep of the secondary gate offset from -40 to +40 mV gave at best 0.299
@@ -151,7 +152,10 @@ Mismatch sweeps
 
 ``make mismatch`` runs the leakage bench over 100 fixed-seed samples at the typical
 corner in both ranges, and the compression bench over 20 samples at slow_cold in
-the high-linearity range, both with the extracted core.
+the high-linearity range, both with the extracted core. The table is from the release before this tree, with gear integration, before
+more of delta was taken from rsil and before the gate-bias resistors were cut to
+0.75 kohm. It was not run again, and the smaller resistors raised the balanced
+circuit's LO leakage by 4.3 dB at typical, so read the leakage rows as out of date.
 
 ==================  =======  ==============  ============  =========  ==================
 Sweep               Samples  Worst           Where         Median     Standard deviation

@@ -86,8 +86,7 @@ Load                       100 to 120 ohm differential
 =========================  ==================================================
 
 The figures of the rows come from the CI run, and those of the lowest LO level from
-runs of the compression bench at slow_hot on the final tree, after R2 was trimmed
-by 0.02 um. The window is set by the quad's breakdown and by its saturation. In the kit's model
+runs of the compression bench at slow_hot on the same tree. The window is set by the quad's breakdown and by its saturation. In the kit's model
 the quad's base current reverses at 1.606 to 1.614 V at the fast corners, so the
 quad's collector-emitter voltage must stay at most 1.6 V at the 1 dB point. It is
 largest fast and cold, with the highest LO level, load and IF drive. At the other
@@ -98,12 +97,12 @@ available: at fast_cold the quad reaches 1.66 V at -8 dBm.
 =================================  ============  =========  ==========  =========================
 Edge                               Corner        Figure     Limit       Run
 =================================  ============  =========  ==========  =========================
-+3 dBm LO into 120 ohm, hl=1       fast_cold     1.598 V    1.6 V       quad_vce_window
-+3 dBm LO into 120 ohm, hl=0       fast_cold     1.575 V    1.6 V       quad_vce_window
-+3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.80 dBm  -6 dBm      op1db_mismatch_lo_high
--3 dBm LO, 100 ohm, hl=1           slow_hot      -4.29 dBm  -6 dBm      compression bench
--3 dBm LO, gain at -24 dBm, hl=1   slow_hot      +0.47 dB   0 dB        compression bench
--3 dBm LO, gain at -24 dBm, hl=0   slow_hot      -2.08 dB   -3 dB       compression bench
++3 dBm LO into 120 ohm, hl=1       fast_cold     1.592 V    1.6 V       quad_vce_window
++3 dBm LO into 120 ohm, hl=0       fast_cold     1.573 V    1.6 V       quad_vce_window
++3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.85 dBm  -6 dBm      op1db_mismatch_lo_high
+-3 dBm LO, 100 ohm, hl=1           slow_hot      -4.17 dBm  -6 dBm      compression bench
+-3 dBm LO, gain at -24 dBm, hl=1   slow_hot      +0.64 dB   0 dB        compression bench
+-3 dBm LO, gain at -24 dBm, hl=0   slow_hot      -1.93 dB   -3 dB       compression bench
 =================================  ============  =========  ==========  =========================
 
 Performance
@@ -111,8 +110,11 @@ Performance
 
 Every figure below is the worst over the five corners of the sign-off (typical, and
 slow_cold, fast_hot, slow_hot and fast_cold as in the table of corners), with the
-corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on commit bbfa6f3 of this release, from
-``signoff run signoff/prolinea.toml``. The source column says what was simulated.
+corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on this
+tree, from ``signoff run signoff/prolinea.toml``. The source column says what was
+simulated. The whole-circuit benches integrate trapezoidally at a relative tolerance
+of 1e-4, which reads the gain 0.16 dB higher and the quad's Vce 7 mV higher than
+the gear integration of the release before (design notes).
 "Extracted" means the drawn mixer_core from its layout with every other block from
 its schematic. "Model" means the Python model, fitted at each corner to block runs
 of the same CI run.
@@ -128,47 +130,47 @@ of the same CI run.
      - Source
    * - Conversion gain, -20 dBm IF, high-linearity
      - at least 0 dB
-     - +1.29 dB
+     - +1.45 dB
      - slow_hot
      - extracted
    * - Conversion gain, -20 dBm IF, low-power
      - at least -3 dB
-     - -1.69 dB
+     - -1.56 dB
      - slow_hot
      - extracted
    * - Output P1dB, high-linearity
      - at least -6 dBm
-     - -4.74 dBm
+     - -4.72 dBm
      - slow_hot
      - extracted
    * - Output P1dB, 5 mismatch samples, high-linearity
      - at least -6 dBm
-     - -3.87 dBm
+     - -3.92 dBm
      - slow_cold
      - extracted
    * - Quad Vce at the 1 dB point
      - at most 1.6 V
-     - 1.567 V
+     - 1.561 V
      - fast_cold
      - extracted
    * - OIP3, two tones 10 MHz apart, high-linearity (stretch)
      - at least +8 dBm
-     - +6.09 dBm, missed
+     - +6.16 dBm, missed
      - slow_hot
      - model
    * - Supply power, high-linearity
      - at most 30 mW
-     - 28.50 mW
+     - 28.53 mW
      - typical
      - extracted
    * - Supply power, low-power
      - at most 15 mW
-     - 14.81 mW
+     - 14.83 mW
      - typical
      - extracted
    * - Enable edge to RF within 1 dB
      - at most 100 ns
-     - 42.5 ns
+     - 38.3 ns
      - slow_hot, low-power
      - extracted
    * - Power-down supply current
@@ -178,12 +180,12 @@ of the same CI run.
      - extracted
    * - LO leakage at the RF port, 0 dBm LO, 10 mismatch samples
      - at most -20 dBm
-     - -28.0 dBm
+     - -28.2 dBm
      - typical
      - extracted
    * - Least real admittance at the tank nodes, 1 to 100 GHz
      - at least 0 mS
-     - 0.473 mS
+     - 0.454 mS
      - fast_cold, low-power
      - extracted
    * - Bias start-up, supply ramp and en edge
@@ -193,7 +195,7 @@ of the same CI run.
      - schematic
    * - Model against transistors, conversion gain
      - within 1 dB
-     - 0.27 dB
+     - 0.34 dB
      - slow_hot, low-power
      - model and extracted
    * - Control logic bench and unknown-input test
@@ -210,7 +212,7 @@ of the same CI run.
 The gain, OP1dB and Vce rows hold in the high-linearity range at every corner, the
 gain, enable, leakage and conductance rows in both ranges. Supply power is set at the
 typical corner and power-down current at fast_hot. At the typical corner in the
-high-linearity range the gain is +6.67 dB, the lower sideband is 7.5 dB below the
+high-linearity range the gain is +6.78 dB, the lower sideband is 7.7 dB below the
 upper one at the output, and the OP1dB is -2.2 dBm. The low-power range has no
 compression row, and its OP1dB is -7.9 dBm at typical and -11.2 dBm at slow_hot
 (compression bench, extracted core, ``make compression-plot``).
@@ -235,7 +237,7 @@ Compression and spectrum
 
 Output power and conversion gain against the available IF power, at typical and at
 slow_hot, the corner of least gain, in both ranges (compression bench, extracted
-core, ``make compression-plot`` on the final tree of this release, after the CI run).
+core, ``make compression-plot`` on the tree of the CI run).
 A circle marks each 1 dB point. The sweep jumps from its reference step at -24 dBm
 to -16 dBm. The low-power range has no compression row, and its OP1dB is -7.9 dBm
 at typical and -11.2 dBm at slow_hot.
@@ -244,7 +246,7 @@ at typical and -11.2 dBm at slow_hot.
 
 Output spectrum for a -20 dBm IF tone at the typical corner in the high-linearity
 range (upconv bench, extracted core, ``make upconv``). The upper sideband is at
--13.3 dBm, the lower sideband at -20.8 dBm and the LO at -53.9 dBm.
+-13.2 dBm, the lower sideband at -20.9 dBm and the LO at -49.9 dBm.
 
 Gain against temperature
 ------------------------
@@ -259,11 +261,11 @@ follows the pairs' mobility and falls about 0.03 dB/K.
 ===========  ================  ==========  ==============  ==============
 Temperature  High-linearity    Low-power   Power, hl=1     Power, hl=0
 ===========  ================  ==========  ==============  ==============
--40 C        +8.42 dB          +4.26 dB    28.11 mW        14.55 mW
-0 C          +7.42 dB          +3.58 dB    28.34 mW        14.70 mW
-27 C         +6.67 dB          +3.05 dB    28.51 mW        14.81 mW
-65 C         +5.53 dB          +2.25 dB    28.71 mW        14.96 mW
-105 C        +4.24 dB          +1.28 dB    28.93 mW        15.13 mW
+-40 C        +8.51 dB          +4.29 dB    28.14 mW        14.57 mW
+0 C          +7.53 dB          +3.64 dB    28.37 mW        14.73 mW
+27 C         +6.78 dB          +3.14 dB    28.53 mW        14.83 mW
+65 C         +5.66 dB          +2.35 dB    28.73 mW        14.98 mW
+105 C        +4.37 dB          +1.40 dB    28.93 mW        15.13 mW
 ===========  ================  ==========  ==============  ==============
 
 If your transmit chain needs a flat output power, plan a gain trim or power control
@@ -278,7 +280,8 @@ extraction of resistance as well, with 861 resistors in the core, gave +0.95 dB 
 high-linearity gain at slow_hot against +1.31 dB from capacitance alone (the design
 review of the release candidate, ``parasitics = "rc"`` in the core's configuration).
 Take the worst-corner gain as about 0.4 dB lower than the table gives, as an
-estimate of the wiring's resistance. The figure was not run again on this tree.
+estimate of the wiring's resistance. The figure was not run again on this tree, nor
+with trapezoidal integration.
 
 Derivative-superposition null
 -----------------------------
@@ -316,25 +319,25 @@ noise at RF and the noise figure (NF) are estimates.
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +6.64        +6.67                0.03   +8.36   -2.2    -155.9       11.4
-slow_cold   +5.97        +5.81                0.15   +6.97   -3.6    -157.8       10.2
-fast_hot    +6.26        +6.46                0.20   +9.53   -1.1    -154.7       13.1
-slow_hot    +1.45        +1.29                0.16   +6.09   -4.5    -158.4       14.1
-fast_cold   +9.77        +9.92                0.15   +9.55   -1.0    -155.1       9.1
+typical     +6.83        +6.78                0.04   +8.01   -2.5    -155.7       11.5
+slow_cold   +6.18        +5.98                0.20   +6.71   -3.8    -157.6       10.2
+fast_hot    +6.47        +6.52                0.05   +8.97   -1.6    -154.4       13.1
+slow_hot    +1.63        +1.45                0.18   +6.16   -4.4    -158.2       14.1
+fast_cold   +9.76        +9.85                0.09   +9.37   -1.2    -155.1       9.1
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +3.07        +3.05                0.01   +2.33   -8.2    -159.2       11.7
-slow_cold   +1.72        +1.70                0.02   +1.74   -8.8    -161.9       10.4
-fast_hot    +3.53        +3.53                0.00   +3.39   -7.2    -157.2       13.3
-slow_hot    -1.43        -1.69                0.27   -0.16   -10.7   -161.1       14.3
-fast_cold   +5.72        +5.78                0.06   +3.47   -7.0    -159.0       9.3
+typical     +3.25        +3.14                0.12   +2.23   -8.3    -159.0       11.7
+slow_cold   +1.87        +1.81                0.06   +1.72   -8.8    -161.7       10.4
+fast_hot    +3.66        +3.51                0.14   +3.25   -7.3    -157.0       13.3
+slow_hot    -1.22        -1.56                0.34   -0.30   -10.9   -160.8       14.3
+fast_cold   +5.64        +5.65                0.00   +3.54   -7.0    -159.1       9.3
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
-The model's LO feedthrough of the balanced circuit is -53.9 dBm at worst
+The model's LO feedthrough of the balanced circuit is -48.7 dBm at worst
 (slow_cold, high-linearity).
 
 The OIP3 takes the third-order products of the drain current from the two-tone run
@@ -355,9 +358,42 @@ single-finger units interdigitated in common centroid with dummies at both ends,
 and the quad is two by two in common centroid. Its LO and collector wiring is
 point-symmetric about the quad's centre, so each collector net couples to both LO
 nets alike. The core is clean in the kit's DRC deck and matches its schematic in
-LVS (``signoff run signoff/mixer_core.toml`` in the same CI run). Only the core is
-drawn. The other blocks are signed off from their schematics, and the coils are
-lumped models with a quality factor of 12.
+LVS (``signoff run signoff/mixer_core.toml`` in the same CI run).
+
+The follower buffer, the tank's resistors and capacitor and both input networks are
+drawn too, each clean in the kit's DRC deck, matched in LVS and held by one row of
+its own on the extracted block (signoff/ef_buffer.toml, lc_load.toml, lo_input.toml
+and if_input.toml in the same CI run). The coils are lumped models with a quality
+factor of 12, and the bias generator and control logic are not drawn.
+
+========== ================  =================================================
+Block      Size              Matching
+========== ================  =================================================
+ef_buffer  147.6 by 42.2 um  followers and dampers mirror-symmetric; one row of
+                             130 fingers, both sinks interleaved, the diode and
+                             its series device at the centre, two dummies at
+                             each end
+lc_load    14.6 by 16.2 um   resistors mirror-symmetric, capacitor on the axis
+lo_input   47.1 by 60.6 um   mirror-symmetric, lop and lon alike
+if_input   56.6 by 144.6 um  mirror-symmetric, both halves of each gate pair
+                             alike
+========== ================  =================================================
+
+The performance table still simulates these four blocks from their schematics.
+With all four extracted, the gain at slow_hot falls to -2.14 dB in high-linearity
+and -6.01 dB in low-power (upconv, signoff sim on this tree), 2.68 dB of it from
+the buffer, whose sink row runs the rf_p and rf_n drain buses 143 um side by side
+(27 fF between them), and 0.76 dB from the load's wiring, which tunes the tank
+lower. The buffer's sink array and the tank's tuning are to be redone before the
+whole signal path is signed off extracted.
+
+.. image:: img/ef_buffer_layout.png
+
+.. image:: img/lc_load_layout.png
+
+.. image:: img/lo_input_layout.png
+
+.. image:: img/if_input_layout.png
 
 Open items
 ----------
@@ -365,18 +401,21 @@ Open items
 These items are not met or not built, and stand in signoff/pending or are stated
 here plainly.
 
-- The null misses at fast MOS, 105 C and wcs passives: 0.384 and 0.310 at 1.43 V
+- The whole signal path is not yet signed off extracted: the drawn buffer and load
+  lower the gain at slow_hot, as the Layout section gives.
+
+- The null misses at fast MOS, 105 C and wcs passives: 0.384 and 0.309 at 1.43 V
   in the two ranges and 0.316 at 1.50 V in high-linearity (``make ds-null-supply``,
   doc/crossings.rst). There the secondary pair's gm3 cannot reach the primary's at
   any gate bias, and a larger secondary pair needs the core redrawn. The project's
   null row holds at the five corners and at the slow cold and fast cold crossings.
 - The gain at slow_hot with the wiring's resistance extracted is an estimate, about
   0.4 dB below the table (Wiring resistance above).
-- The stretch row oip3_hl is missed at slow_hot (+6.09 dBm) and slow_cold
-  (+6.97 dBm) and met at the other three corners. It gates nothing.
+- The stretch row oip3_hl is missed at slow_hot (+6.16 dBm) and slow_cold
+  (+6.71 dBm) and met at the other three corners. It gates nothing.
 - The noise figures are estimates from the transconductance stage alone.
 - The low-power range has no compression row.
-- The worst LO leakage sample of ten is 8.0 dB inside the limit. A 100-sample
+- The worst LO leakage sample of ten is 8.2 dB inside the limit. A 100-sample
   sweep (``make mismatch``) was last run before the secondary gate was pulled
   toward a MOS diode, and its worst sample was then 3.7 dB inside.
 - The crossing tables in doc/crossings.rst were run before the secondary gate

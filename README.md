@@ -22,42 +22,42 @@ Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 on commit bbfa6f3 of this release (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. After that run R2 in lo_input was shortened from 1.86 to 1.84 um, so that delta at fast_cold is exactly what it was before R2T was added (0.5 mV less), which moved the quad's Vce at the 1 dB point at fast_cold from 1.5671 to 1.5665 V with 0 dBm LO and from 1.5977 to 1.5963 V with +3 dBm LO into 120 ohm (compression bench, hl=1, extracted core, runs after the CI run). The benches that simulate the whole circuit (upconv, compression, enable, powerdown, leakage, stability, and the model bench's whole-circuit run) and the ds_null bench use the extracted mixer_core, from its drawn layout, with every other block as its schematic. The bias and startup benches simulate the bias generator and control logic alone, from their schematics. The model rows come from the Python model, fitted at each corner to block runs of the same CI run. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes do not list mixer_core among the cells simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
+The figures below come from the clean-clone CI run of 2026-12-23 on this tree (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, enable, powerdown, leakage, stability, and the model bench's whole-circuit run) and the ds_null bench use the extracted mixer_core, from its drawn layout, with every other block as its schematic. The whole-circuit transients integrate trapezoidally at a relative tolerance of 1e-4. The gear integration of the release before read the gain 0.16 dB low and the quad's Vce 7 mV low, which hid a miss of the window row (doc/design_notes.rst). The bias and startup benches simulate the bias generator and control logic alone, from their schematics. The model rows come from the Python model, fitted at each corner to block runs of the same CI run. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes do not list mixer_core among the cells simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
 
 | Row | Limit | Source | Worst | Where | Best |
 |---|---|---|---|---|---|
-| Upconversion, -20 dBm IF, whole circuit | at least 0 dB | extracted core | +6.67 dB | typical, hl=1 | |
-| Conversion gain, high-linearity | at least 0 dB | extracted core | +1.29 dB | slow_hot | +9.92 dB |
-| Conversion gain, low-power | at least -3 dB | extracted core | -1.69 dB | slow_hot | +5.78 dB |
-| Output P1dB, high-linearity | at least -6 dBm | extracted core | -4.74 dBm | slow_hot | -0.79 dBm |
-| Quad Vce at the 1 dB point | at most 1.6 V | extracted core | 1.567 V | fast_cold | 1.292 V |
-| OIP3, two tones 10 MHz apart, high-linearity (stretch) | at least +8 dBm | model | +6.09 dBm, missed | slow_hot | +9.55 dBm |
-| Supply power, high-linearity | at most 30 mW | extracted core | 28.50 mW | typical | |
-| Supply power, low-power | at most 15 mW | extracted core | 14.81 mW | typical | |
-| Enable edge to RF within 1 dB | at most 100 ns | extracted core | 42.5 ns | slow_hot, hl=0 | 18.8 ns |
+| Upconversion, -20 dBm IF, whole circuit | at least 0 dB | extracted core | +6.78 dB | typical, hl=1 | |
+| Conversion gain, high-linearity | at least 0 dB | extracted core | +1.45 dB | slow_hot | +9.85 dB |
+| Conversion gain, low-power | at least -3 dB | extracted core | -1.56 dB | slow_hot | +5.65 dB |
+| Output P1dB, high-linearity | at least -6 dBm | extracted core | -4.72 dBm | slow_hot | -0.74 dBm |
+| Quad Vce at the 1 dB point | at most 1.6 V | extracted core | 1.561 V | fast_cold | 1.300 V |
+| OIP3, two tones 10 MHz apart, high-linearity (stretch) | at least +8 dBm | model | +6.16 dBm, missed | slow_hot | +9.37 dBm |
+| Supply power, high-linearity | at most 30 mW | extracted core | 28.53 mW | typical | |
+| Supply power, low-power | at most 15 mW | extracted core | 14.83 mW | typical | |
+| Enable edge to RF within 1 dB | at most 100 ns | extracted core | 38.3 ns | slow_hot, hl=0 | 16.7 ns |
 | Power-down supply current | at most 10 uA | extracted core | 3.95 uA | fast_hot | |
-| LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | extracted core | -28.0 dBm | typical, hl=1, sample 10 | -58.4 dBm |
-| Least tank-node conductance, 1 to 100 GHz | at least 0 mS | extracted core | 0.473 mS | fast_cold, hl=0 | 1.79 mS |
+| LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | extracted core | -28.2 dBm | typical, hl=1, sample 10 | -59.1 dBm |
+| Least tank-node conductance, 1 to 100 GHz | at least 0 mS | extracted core | 0.454 mS | fast_cold, hl=0 | 1.78 mS |
 | Bias start-up, supply ramp and en edge | at most 100 ns | schematic | 64.6 ns | slow_hot | 42.9 ns |
-| Model against transistors, conversion gain | within 1 dB | model and extracted core | 0.27 dB | slow_hot, hl=0 | 0.001 dB |
+| Model against transistors, conversion gain | within 1 dB | model and extracted core | 0.34 dB | slow_hot, hl=0 | 0.005 dB |
 | Control logic bench, RTL and gates | 0 failures | RTL and synthesised gates | 0 | | |
 | Control logic routed | 0 violations | routed layout | 0 | | |
 | Control logic slack, 1p35V and 1p65V, 5 % derate | at least 0 ns | routed layout with parasitics | +2.14 ns | fast corner, hold | |
-| Null ratio, gm3 of both pairs against the primary's (own row, hl 0 and 1) | at most 0.3 | extracted core | 0.247 | slow_hot, hl=1 | 0.0006 |
-| Model conversion gain, high-linearity (own row) | at least 0 dB | model | +1.45 dB | slow_hot | +9.77 dB |
-| OP1dB, high-linearity, 5 mismatch samples (own row) | at least -6 dBm | extracted core | -3.87 dBm | slow_cold, sample 4 | -3.13 dBm |
-| Quad Vce at the 1 dB point, +3 dBm LO into 120 ohm (own row, window edge) | at most 1.6 V | extracted core | 1.598 V | fast_cold, hl=1 | 1.575 V |
-| OP1dB, +3 dBm LO, 5 mismatch samples (own row, window edge) | at least -6 dBm | extracted core | -5.80 dBm | slow_hot, sample 4 | -5.39 dBm |
-| Secondary pair current within the null's window (own rows, each corner and range) | from the window | extracted core | 36.5 uA against at least 26.7 uA | slow_cold, hl=1 | |
+| Null ratio, gm3 of both pairs against the primary's (own row, hl 0 and 1) | at most 0.3 | extracted core | 0.246 | slow_hot, hl=1 | 0.015 |
+| Model conversion gain, high-linearity (own row) | at least 0 dB | model | +1.63 dB | slow_hot | +9.76 dB |
+| OP1dB, high-linearity, 5 mismatch samples (own row) | at least -6 dBm | extracted core | -3.92 dBm | slow_cold, sample 4 | -3.20 dBm |
+| Quad Vce at the 1 dB point, +3 dBm LO into 120 ohm (own row, window edge) | at most 1.6 V | extracted core | 1.592 V | fast_cold, hl=1 | 1.573 V |
+| OP1dB, +3 dBm LO, 5 mismatch samples (own row, window edge) | at least -6 dBm | extracted core | -5.85 dBm | slow_hot, sample 4 | -5.40 dBm |
+| Secondary pair current within the null's window (own rows, each corner and range) | from the window | extracted core | 37.0 uA against at least 26.7 uA | slow_cold, hl=1 | |
 | Primary replica current (own rows, hl=1 and hl=0) | 0.85 to 1.2 of typical | schematic | 153.6 and 123.3 uA | slow_hot | |
 | Secondary gate reference sink current (own rows) | 0.85 to 1.2 of typical | schematic | 368.3 and 371.7 uA | slow_cold | |
 | Follower-sink diode current (own rows) | 0.85 to 1.2 of typical | schematic | 374.4 and 124.0 uA | slow_hot | |
 
-All sixteen binding locked rows are met at every corner: the twelve transistor rows, the model's agreement and the three logic rows. The stretch row oip3_hl is printed and missed at slow_hot (+6.09 dBm) and slow_cold (+6.97 dBm). `signoff run signoff/prolinea.toml` ends SIGNOFF PASS. Its faults check catches all four planted faults: the logic fault ctrl_hl_ungated (52 failures in ctrl_bench), the tank fault tank_capacitor_doubled (model gain -6.66 dB at slow_hot), the MOS reference fault mos_reference_density (null ratio 0.954 at fast_cold) and the eight-emitter QV2 of secondary_reference_density, whose secondary pair current at slow_cold in high-linearity falls to 25.0 uA, under the 26.7 uA at which the null is lost at the slow cold crossings. The same run's `signoff run signoff/mixer_core.toml` ends SIGNOFF PASS: mixer_core is clean in the kit's DRC deck, matches its schematic in LVS, and meets its gain row extracted at every corner, and its planted layout fault is caught by the centroid check. `signoff run signoff/crossings.toml` ends SIGNOFF PASS in that run, with the null at most 0.251 at ff, 1.43 V, -40 C over five fixed-seed samples. Two crossing rows were added after the run for the null misses at fast MOS, 105 C and wcs passives (0.384 at 1.43 V and 0.316 at 1.50 V, high-linearity, `signoff run signoff/crossings.toml` on the tree after the run), so that configuration now ends SIGNOFF OPEN with both in signoff/pending.
+All sixteen binding locked rows are met at every corner: the twelve transistor rows, the model's agreement and the three logic rows. The stretch row oip3_hl is printed and missed at slow_hot (+6.16 dBm) and slow_cold (+6.71 dBm). `signoff run signoff/prolinea.toml` ends SIGNOFF PASS. Its faults check catches all four planted faults: the logic fault ctrl_hl_ungated (52 failures in ctrl_bench), the tank fault tank_capacitor_doubled (conversion gain -6.61 dB at slow_hot), the MOS reference fault mos_reference_density (null ratio 0.949 at fast_cold) and the eight-emitter QV2 of secondary_reference_density, whose secondary pair current at slow_cold in high-linearity falls to 25.4 uA, under the 26.7 uA at which the null is lost at the slow cold crossings. The same run's `signoff run signoff/mixer_core.toml` ends SIGNOFF PASS: mixer_core is clean in the kit's DRC deck, matches its schematic in LVS, and meets its gain row extracted at every corner, and its planted layout fault is caught by the centroid check. `signoff run signoff/crossings.toml` ends SIGNOFF OPEN, only for its two pending rows, the null misses at fast MOS, 105 C and wcs passives below 1.58 V.
 
-The release moved some locked rows' worst-corner margins. The supply term of the secondary gate costs 0.02 dB of high-linearity gain at slow_hot (+1.31 to +1.29 dB), 0.5 mW of low-power supply power at typical (14.29 to 14.81 mW), 0.02 mS of tank conductance at fast_cold (0.495 to 0.473 mS), 0.2 uA of power-down current, 0.2 dB of LO leakage and 1.5 mV of the quad's Vce at fast_cold (1.565 to 1.5665 V after the R2 trim). The OP1dB at slow_hot gained 0.05 dB and the low-power gain 0.11 dB. The split R2 leaves delta at fast_cold as it was.
+This tree moved some locked rows' worst-corner margins against the release before. Trapezoidal integration removes a pessimism of gear's: +0.16 dB of high-linearity gain at slow_hot (+1.29 to +1.45 dB), +0.13 dB of low-power gain, +0.02 dB of OP1dB. Taking more of delta from rsil (R2 0.8 um of rppd, R2T 30.5 um of rsil) makes delta 0.060 V at fast_cold and 0.101 V at slow_hot, which takes the window row's Vce from 1.603 V (trapezoidal, before) to 1.592 V and the locked row's from 1.570 to 1.561 V, and costs 0.003 mS of tank conductance at fast_cold. The 0.75 kohm gate-bias resistors in if_input shorten the enable time at slow_hot from 42.5 to 38.3 ns and cost 0.015 mS of tank conductance (0.473 to 0.454 mS at fast_cold, low-power) and 4.3 dB of LO leakage at typical in the balanced circuit (-54.1 to -49.9 dBm at the RF port). The low-power supply power moved from 14.81 to 14.83 mW.
 
-The mixer is specified inside an operating window: LO from -3 to +3 dBm, a differential load from 100 to 120 ohm and at most -10 dBm of IF drive. Its edges are the rows quad_vce_window and op1db_mismatch_lo_high above (doc/datasheet.rst). At the typical corner in the high-linearity range the output carries the lower sideband at -20.8 dBm and the LO at -53.9 dBm (upconv, extracted core, the run of `make upconv` that drew the spectrum below). doc/datasheet.rst gives every figure with its source, gain against temperature, the model's figures at each corner and the compression curves of both ranges.
+The mixer is specified inside an operating window: LO from -3 to +3 dBm, a differential load from 100 to 120 ohm and at most -10 dBm of IF drive. Its edges are the rows quad_vce_window and op1db_mismatch_lo_high above (doc/datasheet.rst). At the typical corner in the high-linearity range the output carries the lower sideband at -20.9 dBm and the LO at -49.9 dBm (upconv, extracted core, the run of `make upconv` that drew the spectrum below). doc/datasheet.rst gives every figure with its source, gain against temperature, the model's figures at each corner and the compression curves of both ranges.
 
 ![Output spectrum at the typical corner, extracted core, from make upconv](doc/img/upconv_spectrum.png)
 
@@ -95,9 +95,7 @@ The figures come from `signoff run` of each configuration on this tree (extracte
 
 ![if_input layout, from make layout](doc/img/if_input_layout.png)
 
-A second clean-clone CI run on commit 6dbd47d, the tree after the R2 trim and the script clean-up, was green too (6 passed, 0 failed, `bash .ci/run` with an empty HOME on 8 cores). It took 40 min 20 s, with `signoff run signoff/prolinea.toml` at 2279 s, SIGNOFF PASS with all four faults caught, crossings.toml SIGNOFF OPEN for its two pending rows, and the longest run 981 s (enable, slow_hot, low-power). In it the quad's Vce at fast_cold was 1.5665 V, quad_vce_window 1.5963 V, op1db_mismatch_lo_high -5.807 dBm and the null 0.246 at slow_hot, and no figure in its values.csv moved by more than 0.012 against the first run (a leakage sample, in dB). Only the wording of a pending reason and of the design review changed after it.
-
-CI took 42 min 59 s on 8 cores in the clean-clone run of commit bbfa6f3, of which `signoff run signoff/prolinea.toml` took 2449 s (2151 s of rows and 297 s of planted faults), signoff/mixer_core.toml 37 s and signoff/crossings.toml 38 s. This misses the 25 minutes that this release aimed at. By the file times of their run folders, the ten enable runs took 133 of the 239 minutes that the spec runs spent, one core each, and the compression runs 79. The longest single run is an enable run, 1101 s at slow_hot in low-power, which misses the aim of 8 minutes a run. The enable runs now stop by count once the last 24 windows lie within 0.08 dB of the reference level, and the post-processing fails unless they lie within 0.1 dB. Measured in pairs on the same netlist on this machine, that cut one run's time points from 172 to 116 thousand at slow_cold and from 137 to 64 thousand at fast_hot, and its user time to 0.53 and 0.41 of the old deck. In CI each point cost about 1.6 times what it did in those paired runs, with every core busy. The compression bench now jumps from its reference step to -16 dBm, which leaves every 1 dB point unchanged (-5.8168 dBm at slow_hot with +3 dBm LO with and without the jump) and takes a quarter to a third of the steps off each run.
+The release before took 40 min 20 s on 8 cores in its clean-clone CI run, with the longest run 981 s (enable, slow_hot, low-power), against an aim of 25 minutes and 8 minutes. This tree cuts the simulation. Trapezoidal integration takes about 0.7 of the time of gear at the same tolerance. The 0.75 kohm gate-bias resistors end the enable runs at slow_cold 62.5 ns after the edge, where they ran to 87.5 ns. The tank fault is caught by the gain row's short runs in place of the model bench's, and the small configurations run beside prolinea.toml. A `signoff run` of prolinea.toml's rows on this tree took 1352 s with some other load on the machine, in which the spec runs spent 145 minutes of one core (enable 75, compression 50), besides the model bench's.
 
 ## Commands
 
