@@ -369,10 +369,10 @@ factor of 12, and the bias generator and control logic are not drawn.
 ========== ================  =================================================
 Block      Size              Matching
 ========== ================  =================================================
-ef_buffer  147.6 by 42.2 um  followers and dampers mirror-symmetric; one row of
-                             130 fingers, both sinks interleaved, the diode and
-                             its series device at the centre, two dummies at
-                             each end
+ef_buffer  54.6 by 35.8 um   followers and dampers mirror-symmetric; two rows of
+                             two-finger units, the sinks crossed by quadrant, a
+                             diode unit at the centre of each row beside the
+                             series device, a dummy at each end of each row
 lc_load    14.6 by 16.2 um   resistors mirror-symmetric, capacitor on the axis
 lo_input   47.1 by 60.6 um   mirror-symmetric, lop and lon alike
 if_input   56.6 by 144.6 um  mirror-symmetric, both halves of each gate pair
@@ -380,12 +380,13 @@ if_input   56.6 by 144.6 um  mirror-symmetric, both halves of each gate pair
 ========== ================  =================================================
 
 The performance table still simulates these four blocks from their schematics.
-With all four extracted, the gain at slow_hot falls to -2.14 dB in high-linearity
-and -6.01 dB in low-power (upconv, signoff sim on this tree), 2.68 dB of it from
-the buffer, whose sink row runs the rf_p and rf_n drain buses 143 um side by side
-(27 fF between them), and 0.76 dB from the load's wiring, which tunes the tank
-lower. The buffer's sink array and the tank's tuning are to be redone before the
-whole signal path is signed off extracted.
+With all four extracted, the gain at slow_hot falls to -0.13 dB in high-linearity
+and -3.45 dB in low-power (upconv, signoff sim on this tree), mostly through the
+followers' base capacitance and the load's wiring, which tune the tank lower. Half
+coils of 0.41 nH in place of 0.45 nH bring it to +1.69 and -1.28 dB. The buffer's
+sink array keeps each sink's drain bus to its own quadrant, so rf_p and rf_n carry
+10.5 fF of wiring each and 0.56 fF between them (a first layout in one row of 130
+fingers carried 74 and 63 fF and 27 fF between them, and cost 2.7 dB).
 
 .. image:: img/ef_buffer_layout.png
 

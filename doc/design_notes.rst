@@ -467,3 +467,17 @@ sets the tail. The LO leakage at the RF port rose from -54.1 to -49.8 dBm at
 typical (upconv), against the -20 dBm of its row, and the tank's least
 conductance at fast_cold in low-power fell from 0.469 to 0.454 mS (stability),
 against the 0 mS of its row.
+
+Follower sink row on the output
+-------------------------------
+
+The first drawn buffer put the sinks, the diode and the dummies in one row of 130
+fingers at 1.1 um pitch, with the two sinks interleaved. Its rf_p and rf_n drain
+buses ran side by side for 143 um and carried 74 and 63 fF to vss and 27 fF between
+them, against 20 fF a side in the top's estimate, and with that buffer extracted the
+whole circuit lost 2.7 dB of gain at slow_hot in high-linearity (upconv, signoff sim
+with the buffer's layout). The sinks now sit in two rows of two-finger units with a
+shared drain, crossed by quadrant, with a diode unit at the centre of each row, and
+each sink's drains gather on a bus of its own quadrant. The outputs carry 10.5 fF
+each and 0.56 fF between them, and the loss is 0.68 dB, most of it from the
+followers' base side, which tunes the tank lower.

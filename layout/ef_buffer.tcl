@@ -2,7 +2,7 @@
 
 # Runs in build/layout: reads npn13g2_nx4.gds, writes ef_buffer_magic.gds and
 # ef_buffer_marks.txt (the TEXT marks of the centroid check, from the sink table).
-# Coordinates are um. The block's axis is x = 0 and the sink row sits at y = 0.
+# Coordinates are um. The block's axis is x = 0.
 
 # Paint helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -31,7 +31,7 @@ load ef_buffer
 snap internal
 set marks [open ef_buffer_marks.txt w]
 
-# Make the units: one sink finger, both resistors and the damping capacitor
+# Make the units: a two-finger sink unit, a one-finger dummy, both resistors and the damping capacitor
 # Each generator call leaves an instance, which is deleted; its cell is kept by name.
 proc unit {name generator args} {
     set before [cellname list children ef_buffer]
@@ -44,115 +44,186 @@ proc unit {name generator args} {
     delete
     cellname rename $made $name
 }
+unit mos_pair sg13_lv_nmos w 2 l 0.13 nf 2 guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+
+# Trim the pair's contacts: the drain keeps its lower three and each source its
+# upper three, so no source metal runs beside the drain's. Full strips cost the
+# output about 0.5 fF a pair.
+load mos_pair
+foreach {x1 y1 x2 y2} {-0.66 -1.095 -0.32 -0.095  0.32 -1.095 0.66 -0.095  -0.19 -0.095 0.19 0.905} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    erase ndiffc
+    erase metal1
+    paint ndiff
+}
+load ef_buffer
 unit mos_unit sg13_lv_nmos w 2 l 0.13 nf 1 guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
 unit stopper rppd w 2 l 0.5 guard 0 bar 0
 unit damper rppd w 1 l 1.6 guard 0 bar 0
 unit cmim_8x8 cap_cmim w 8 l 8
 
-# Sink row: A is XM1 (rf_p), B is XM2 (rf_n), C the diode XM3, S its series
-# device XM4, D the dummies XM5 and XM6, all on one 1.1 um pitch
-set pattern DD[string repeat ABBA 15]CCSSCC[string repeat ABBA 15]DD
-set pitch 1.1
-set n [string length $pattern]
-set xr [expr {($n - 1) / 2.0 * $pitch + 0.5}]
-set xc 3.4
+# Sink array: row y and its units, each two fingers round a shared drain.
+# A is XM1 (rf_p), B is XM2 (rf_n), C the diode XM3. The sinks are crossed by
+# quadrant, so each drain bus is a quarter of a row and rf_p never runs beside rf_n.
+set rows [list \
+    0.0  [string repeat A 15]C[string repeat B 15] \
+    -3.0 [string repeat B 15]C[string repeat A 15]]
+set pitch 1.6
+set halves {A sink:a B sink:b C diode:centre}
+set xring 27.0
 
-# Buses on Metal2: name, centre y, height, half length
-set buses [list \
-    ibf_gate  1.845 0.4 $xr \
-    vdd_gate  2.6   0.4 0.9 \
-    vss      -1.8   0.5 [expr {$xr + 2.0}] \
-    rf_p     -2.8   0.8 $xr \
-    rf_n     -3.9   0.8 $xr \
-    diode    -4.9   0.4 $xc \
-    ibf      -5.6   0.4 $xc]
-foreach {name y h half} $buses {
-    rect metal2 -$half [expr {$y - $h / 2}] $half [expr {$y + $h / 2}]
-    dict set bus_y $name $y
-}
+# A one-finger dummy (XM5, XM6) closes each end of each row, 0.29 um of active from the last unit
+set n [string length [lindex $rows 1]]
+set xend [expr {($n - 1) / 2.0 * $pitch}]
+set xdummy [expr {$xend + 1.355}]
 
-# Nets of each unit kind: gate, drain, source
-set nets {
-    A {ibf_gate rf_p vss}
-    B {ibf_gate rf_n vss}
-    C {ibf_gate diode vss}
-    S {vdd_gate ibf diode}
-    D {{} vss vss}
-}
-set halves {A sink:a B sink:b C diode:centre D sink:dummy}
+foreach {y pattern} $rows {
+    puts "layout: placing the sink row at y = $y, $n units"
+    for {set i 0} {$i < $n} {incr i} {
+        set kind [string index $pattern $i]
+        set x [expr {($i - ($n - 1) / 2.0) * $pitch}]
+        place mos_pair $x $y
+        foreach dx {-0.255 0.255} {
+            puts $marks [format "%.3f %.3f %s" [expr {$x + $dx}] $y [dict get $halves $kind]]
+        }
 
-puts "layout: placing the sink row, $n fingers"
-for {set i 0} {$i < $n} {incr i} {
-    set kind [string index $pattern $i]
-    set x [expr {($i - ($n - 1) / 2.0) * $pitch}]
-    place mos_unit $x 0.095
-    if {[dict exists $halves $kind]} {puts $marks [format "%.3f 0 %s" $x [dict get $halves $kind]]}
-    lassign [dict get $nets $kind] gate drain source
-
-    # Strap the gate up to its bus, or a dummy's gate over to its source
-    if {$gate eq ""} {
-        rect metal1 [expr {$x - 0.13}] 1.14 [expr {$x + 0.385}] 1.30
-        rect metal1 [expr {$x + 0.125}] 0.93 [expr {$x + 0.385}] 1.30
-    } else {
-        set y [dict get $bus_y $gate]
-        rect metal1 [expr {$x - 0.13}] 1.14 [expr {$x + 0.13}] [expr {$y + 0.145}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+        # Drain via to its bus, source vias to vss
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.87}] [expr {$x + 0.13}] [expr {$y - 0.58}]
+        foreach dx {-0.51 0.51} {
+            rect via1 [expr {$x + $dx - 0.13}] [expr {$y + 0.34}] [expr {$x + $dx + 0.13}] [expr {$y + 0.63}]
+        }
     }
 
-    # Strap the drain (left) and the source (right) down to their buses
-    foreach dx {-0.255 0.255} net [list $drain $source] {
-        set y [dict get $bus_y $net]
-        rect metal1 [expr {$x + $dx - 0.13}] [expr {$y - 0.145}] [expr {$x + $dx + 0.13}] -0.93
-        rect via1 [expr {$x + $dx - 0.13}] [expr {$y - 0.145}] [expr {$x + $dx + 0.13}] [expr {$y + 0.145}]
+    # Join every gate of the row to ibf on Metal1 above the contacts
+    rect metal1 [expr {-$xend - 0.385}] [expr {$y + 1.045}] [expr {$xend + 0.385}] [expr {$y + 1.335}]
+
+    # Drain buses on Metal2, one for each run of like units
+    set start 0
+    for {set i 1} {$i <= $n} {incr i} {
+        if {$i < $n && [string index $pattern $i] eq [string index $pattern $start]} continue
+        set x1 [expr {($start - ($n - 1) / 2.0) * $pitch - 0.3}]
+        set x2 [expr {($i - 1 - ($n - 1) / 2.0) * $pitch + 0.3}]
+        rect metal2 $x1 [expr {$y - 1.025}] $x2 [expr {$y - 0.425}]
+        set start $i
+    }
+
+    # vss bus over the sources, out to the ring on both sides
+    rect metal2 [expr {-$xring - 0.2}] [expr {$y + 0.235}] [expr {$xring + 0.2}] [expr {$y + 0.735}]
+    foreach s {-1 1} {
+        rect via1 [expr {$s * $xring - 0.2}] [expr {$y + 0.34}] [expr {$s * $xring + 0.2}] [expr {$y + 0.63}]
+    }
+
+    # Dummies, with the gate tied to the inner strip
+    foreach s {-1 1} {
+        set x [expr {$s * $xdummy}]
+        place mos_unit $x $y
+        puts $marks [format "%.3f %.3f sink:dummy" $x $y]
+        foreach dx {-0.255 0.255} {
+            rect via1 [expr {$x + $dx - 0.13}] [expr {$y + 0.34}] [expr {$x + $dx + 0.13}] [expr {$y + 0.63}]
+        }
+        rect metal1 [expr {$x + $s * 0.13}] [expr {$y + 1.045}] [expr {$x - $s * 0.385}] [expr {$y + 1.205}]
+        rect metal1 [expr {$x - $s * 0.125}] [expr {$y + 0.835}] [expr {$x - $s * 0.385}] [expr {$y + 1.205}]
     }
 }
+set ytop_row [lindex $rows 0]
+set ybottom_row [lindex $rows 2]
+set ydrain_top [expr {$ytop_row - 0.725}]
+set ydrain_bottom [expr {$ybottom_row - 0.725}]
 
-# Join the gate bus of ibf to the series drain below, and take vdd up
-rect metal3 -0.3 -5.8 0.3 2.045
-rect via2 -0.3 -5.75 0.3 -5.45
-rect via2 -0.3 1.695 0.3 1.995
-rect metal3 -0.3 2.4 0.3 17.3
-rect via2 -0.3 2.45 0.3 2.75
+# Cross-link each sink's two quadrants on Metal4: net, top-row column,
+# bottom-row column and link height. The links are mirror images and cross
+# once, rf_n's Metal4 over rf_p's Metal3 column.
+set links {
+    rf_p -1.6  3.2 -2.4
+    rf_n  1.6 -3.2 -1.4
+}
+foreach {net xtop xbottom ylink} $links {
+    puts "layout: linking the $net quadrants"
+    foreach {x ydrain} [list $xtop $ydrain_top $xbottom $ydrain_bottom] {
+        rect via2 [expr {$x - 0.15}] [expr {$ydrain - 0.15}] [expr {$x + 0.15}] [expr {$ydrain + 0.15}]
+        rect metal3 [expr {$x - 0.2}] $ydrain [expr {$x + 0.2}] $ylink
+        rect via3 [expr {$x - 0.2}] [expr {$ylink - 0.2}] [expr {$x + 0.2}] [expr {$ylink + 0.2}]
+    }
+    set x1 [expr {min($xtop, $xbottom) - 0.25}]
+    set x2 [expr {max($xtop, $xbottom) + 0.25}]
+    rect metal4 $x1 [expr {$ylink - 0.25}] $x2 [expr {$ylink + 0.25}]
+}
+
+# Join both rows' gates through two columns either side of the axis
+foreach s {-1 1} {
+    set x [expr {$s * 0.8}]
+    foreach y [list $ytop_row $ybottom_row] {
+        rect metal2 [expr {$x - 0.2}] [expr {$y + 0.99}] [expr {$x + 0.2}] [expr {$y + 1.39}]
+        rect via1 [expr {$x - 0.15}] [expr {$y + 1.045}] [expr {$x + 0.15}] [expr {$y + 1.335}]
+        rect via2 [expr {$x - 0.15}] [expr {$y + 1.04}] [expr {$x + 0.15}] [expr {$y + 1.34}]
+    }
+    rect metal3 [expr {$x - 0.15}] [expr {$ybottom_row + 1.04}] [expr {$x + 0.15}] [expr {$ytop_row + 1.34}]
+}
+pin ibf metal3 -0.95 -0.3 -0.65 0.3
+
+# Series device XM4 above the array on the axis: its outer strips (ibf) drop
+# onto the top row's gate bar, its shared strip (diode) joins both diode drains
+set ys 2.8
+place mos_pair 0 $ys
+foreach dx {-0.51 0.51} {
+    rect metal1 [expr {$dx - 0.13}] [expr {$ytop_row + 1.2}] [expr {$dx + 0.13}] [expr {$ys + 0.3}]
+}
+rect metal2 -0.2 [expr {$ys - 0.95}] 0.2 [expr {$ys - 0.55}]
+rect via1 -0.13 [expr {$ys - 0.9}] 0.13 [expr {$ys - 0.61}]
+rect via2 -0.15 [expr {$ys - 0.9}] 0.15 [expr {$ys - 0.6}]
+foreach y [list $ydrain_top $ydrain_bottom] {
+    rect via2 -0.15 [expr {$y - 0.15}] 0.15 [expr {$y + 0.15}]
+}
+rect metal3 -0.15 [expr {$ydrain_bottom - 0.2}] 0.15 [expr {$ys - 0.6}]
+
+# Take the series gate up to vdd
+rect metal1 -0.385 [expr {$ys + 1.045}] 0.385 [expr {$ys + 1.335}]
+rect metal2 -0.2 [expr {$ys + 0.99}] 0.2 [expr {$ys + 1.39}]
+rect via1 -0.15 [expr {$ys + 1.045}] 0.15 [expr {$ys + 1.335}]
+rect via2 -0.15 [expr {$ys + 1.04}] 0.15 [expr {$ys + 1.34}]
 
 # Follower halves: side, device, input, base, emitter and damper nets
-# Q2 and its RC are Q1 and its RC mirrored about the axis.
+# Q2 and its RC are Q1 and its RC mirrored about the axis. Each emitter lands
+# on the middle of its own sink's top-row quadrant.
 set followers {
     -1 Q1 outp basep rf_p dampp
      1 Q2 outn basen rf_n dampn
 }
-set yq 12.0
-set yr 10.0
-set yd 20.0
-set yc 27.5
-set ytop 35.0
-set xring 73.5
+set yq 7.0
+set yr [expr {$yq - 4.55}]
+set yd [expr {$yq + 8.0}]
+set yc [expr {$yq + 15.5}]
+set ytop [expr {$yq + 23.0}]
+set yrail [expr {$yq + 4.3}]
+set xq 12.8
+set xstop 2.4
 foreach {s name in base out damp} $followers {
     puts "layout: placing $name and its RC"
-    set cx [expr {$s * 12.0}]
+    set cx [expr {$s * $xq}]
     place npn13G2_nx4 [expr {$cx - 2.775}] $yq
 
     # Collector bar up to the vdd rail on Metal2
     set cy [expr {$yq + 1.24}]
     rect metal2 [expr {$cx - 2.775}] [expr {$cy - 0.22}] [expr {$cx + 2.775}] [expr {$cy + 0.22}]
     rect via1 [expr {$cx - 2.75}] [expr {$cy - 0.22}] [expr {$cx + 2.75}] [expr {$cy + 0.22}]
-    rect metal2 [expr {$cx - 1.0}] [expr {$cy - 0.22}] [expr {$cx + 1.0}] 16.8
+    rect metal2 [expr {$cx - 1.0}] [expr {$cy - 0.22}] [expr {$cx + 1.0}] [expr {$yrail + 0.5}]
 
-    # Base bar out to the stopper, 0.26 um off the emitter bar (M2.e)
-    set xs [expr {$s * 21.0}]
+    # Base down from the outer end of the npn's own base bar to the stopper just
+    # below the npn. A fF on the base costs about 0.25 dB of gain at slow_hot,
+    # twenty times a fF on the emitter, so no Metal2 runs along the base bar and
+    # the input pin is the stopper's own head.
+    set xs [expr {$cx + $s * $xstop}]
     set by [expr {$yq - 1.14}]
-    rect metal2 [expr {$cx - $s * 2.825}] [expr {$by - 0.12}] [expr {$xs + $s * 0.93}] [expr {$by + 0.095}]
-    rect via1 [expr {$cx - 2.75}] [expr {$by - 0.12}] [expr {$cx + 2.75}] [expr {$by + 0.095}]
+    rect via1 [expr {$cx + $s * 2.45}] [expr {$by - 0.12}] [expr {$cx + $s * 2.75}] [expr {$by + 0.095}]
+    rect metal2 [expr {$cx + $s * 2.45}] [expr {$yr + 0.305}] [expr {$cx + $s * 2.75}] [expr {$by + 0.095}]
     place stopper $xs $yr
-    rect metal2 [expr {$xs - 0.93}] [expr {$yr + 0.305}] [expr {$xs + 0.93}] [expr {$by + 0.095}]
-    rect metal2 [expr {$xs - $s * 0.93}] [expr {$yr - 0.675}] [expr {$s * 24.0}] [expr {$yr - 0.305}]
-    pin $in metal2 [expr {$s * 23.5}] [expr {$yr - 0.675}] [expr {$s * 24.0}] [expr {$yr - 0.305}]
+    pin $in metal2 [expr {$xs - 0.93}] [expr {$yr - 0.675}] [expr {$xs + 0.93}] [expr {$yr - 0.305}]
 
     # Emitter bar to Metal3, down to its sink bus and up to the damper
     rect via2 [expr {$cx - 2.7}] [expr {$yq - 0.7}] [expr {$cx + 2.7}] [expr {$yq + 0.7}]
-    set yb [dict get $bus_y $out]
-    rect metal3 [expr {$cx - 1.0}] [expr {$yb - 0.4}] [expr {$cx + 1.0}] $yq
-    rect via2 [expr {$cx - 1.0}] [expr {$yb - 0.35}] [expr {$cx + 1.0}] [expr {$yb + 0.35}]
-    pin $out metal3 [expr {$cx - 1.0}] 5.0 [expr {$cx + 1.0}] 6.0
+    rect metal3 [expr {$cx - 1.0}] [expr {$ydrain_top - 0.2}] [expr {$cx + 1.0}] $yq
+    rect via2 [expr {$cx - 1.0}] [expr {$ydrain_top - 0.15}] [expr {$cx + 1.0}] [expr {$ydrain_top + 0.15}]
+    pin $out metal3 [expr {$cx - 1.0}] 2.0 [expr {$cx + 1.0}] 3.0
     place damper $cx $yd
     rect metal3 [expr {$cx - 0.5}] $yq [expr {$cx + 0.5}] [expr {$yd - 0.855}]
     rect via2 [expr {$cx - 0.4}] [expr {$yd - 1.21}] [expr {$cx + 0.4}] [expr {$yd - 0.87}]
@@ -185,27 +256,26 @@ foreach {s name in base out damp} $followers {
 # EXTBlock over each resistor body, as a mask hint: Magic writes none of its own
 # for rppd, and without it the resistors extract as plain poly.
 set hints {}
-foreach {x y hw hl} {-21.0 10.0 1.0 0.25 21.0 10.0 1.0 0.25 -12.0 20.0 0.5 0.8 12.0 20.0 0.5 0.8} {
+set xs [expr {$xq + $xstop}]
+foreach {x y hw hl} [list -$xs $yr 1.0 0.25 $xs $yr 1.0 0.25 -$xq $yd 0.5 0.8 $xq $yd 0.5 0.8] {
     box values [expr {$x - $hw - 0.18}]um [expr {$y - $hl - 0.18}]um [expr {$x + $hw + 0.18}]um [expr {$y + $hl + 0.18}]um
     lappend hints {*}[box values]
 }
 property MASKHINTS_EXTBLOCK $hints
 
-# vdd rail over the collectors
-rect metal2 -18.0 16.3 18.0 17.3
-rect via2 -0.3 16.4 0.3 17.2
-pin vdd metal2 -18.0 16.3 -17.5 17.3
-pin ibf metal2 -$xr 1.645 [expr {0.5 - $xr}] 2.045
+# vdd rail over the collectors, fed down to the series gate
+set xrail [expr {$xq + 6.0}]
+rect metal2 -$xrail $yrail $xrail [expr {$yrail + 1.0}]
+rect metal3 -0.3 [expr {$ys + 1.0}] 0.3 [expr {$yrail + 1.0}]
+rect via2 -0.3 [expr {$yrail + 0.1}] 0.3 [expr {$yrail + 0.9}]
+pin vdd metal2 -$xrail $yrail [expr {0.5 - $xrail}] [expr {$yrail + 1.0}]
 
-# vss ring around the block, joined to the sink row's vss bus
-set ybot -6.6
+# vss ring around the block
+set ybot [expr {$ydrain_bottom - 1.5}]
 tap -$xring $ybot $xring $ybot
 tap -$xring $ytop $xring $ytop
 tap -$xring $ybot -$xring $ytop
 tap $xring $ybot $xring $ytop
-foreach s {-1 1} {
-    rect via1 [expr {$s * $xring - 0.2}] -1.95 [expr {$s * $xring + 0.2}] -1.65
-}
 pin vss metal1 [expr {-$xring - 0.25}] [expr {$ybot - 0.25}] [expr {0.25 - $xring}] [expr {$ybot + 0.25}]
 
 close $marks

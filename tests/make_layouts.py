@@ -55,16 +55,17 @@ def build(path, primary="D A B B A A B B A D", secondary="D A B B A D", quad=("a
     layout.write(path)
 
 
-def build_buffer(path, row="D D A B B A C C S S C C A B B A D D"):
+def build_buffer(path, rows=("D D A B B A C C S S C C A B B A D D",)):
     layout = kdb.Layout()
     layout.dbu = 0.005
     top = layout.create_cell("ef_buffer")
     layers = {layer: layout.layer(*layer) for layer in (ACTIV, GATPOLY, EMWIND, TEXT)}
 
-    # Place the sink row, with the series fingers (S) unmarked
+    # Place the sink rows 3 um apart, with the series fingers (S) unmarked
     marks = {"A": "sink:a", "B": "sink:b", "C": "diode:centre", "D": "sink:dummy", "S": ""}
-    for column, unit in enumerate(row.split()):
-        mos_unit(top, layers, column * PITCH, 0.0, marks[unit])
+    for index, row in enumerate(rows):
+        for column, unit in enumerate(row.split()):
+            mos_unit(top, layers, column * PITCH, -3.0 * index, marks[unit])
     layout.write(path)
 
 
@@ -84,9 +85,11 @@ CASES = {
 }
 BUFFER_CASES = {
     "buffer_good": {},
-    "buffer_diode_moved": {"row": "D D A B B A S S C C C C A B B A D D"},
-    "buffer_dummy_missing": {"row": "A B B A C C S S C C A B B A D D"},
-    "buffer_unequal_halves": {"row": "D D A B B A C C S S C C A B B A A D D"},
+    "buffer_quadrants": {"rows": ("D A A C B B D", "D B B C A A D")},
+    "buffer_diode_moved": {"rows": ("D D A B B A S S C C C C A B B A D D",)},
+    "buffer_dummy_missing": {"rows": ("A B B A C C S S C C A B B A D D",)},
+    "buffer_row_dummy_missing": {"rows": ("D A A C B B D", "D B B C A A")},
+    "buffer_unequal_halves": {"rows": ("D D A B B A C C S S C C A B B A A D D",)},
 }
 
 

@@ -22,7 +22,7 @@ def layouts():
     subprocess.run([PYTHON, os.path.join(ROOT, "tests", "make_layouts.py"), CASES], check=True)
 
 
-@pytest.mark.parametrize("name", ["good", "quad_small_shift", "buffer_good"])
+@pytest.mark.parametrize("name", ["good", "quad_small_shift", "buffer_good", "buffer_quadrants"])
 def test_passes(name):
     code, last = check(os.path.join(CASES, f"{name}.gds"))
     assert code == 0 and last == "centroid check: PASS"
@@ -41,6 +41,7 @@ def test_passes(name):
     ("unequal_halves", "5 units in half a against 4 in half b"),
     ("buffer_diode_moved", "diode: centroid 1.000 um off the common centroid of sink"),
     ("buffer_dummy_missing", "sink: dummy missing at the left end"),
+    ("buffer_row_dummy_missing", "sink: dummy missing at the right end of the row at y = -3.000 um"),
     ("buffer_unequal_halves", "sink: 5 units in half a against 4 in half b"),
 ])
 def test_fails(name, says):

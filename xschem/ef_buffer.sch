@@ -9,7 +9,7 @@ T {Nx = 4: 1.5 mA an emitter at 6 mA keeps fT high, and 0.5 mA at 2 mA still wor
 T {100 ohm stoppers: series loss ahead of the negative input resistance above 20 GHz. Larger ones cost buffer gain} 100 -350 0 0 0.2 0.2 {}
 T {490 ohm and about 100 fF to vss: damps common mode, which the 100 ohm load leaves free. A smaller resistor loads the 24 GHz output} 600 40 0 0 0.2 0.2 {}
 T {Each sink is 60 fingers of 2/0.13 um against the diode's 4 identical fingers, so 6 mA from 400 uA and 2 mA from 133 uA, and the diode's threshold spread is half a single finger's. The sink drain capacitance loads the emitter at 24 GHz and set the output compression, so the width stays at 120 um. Keep L at minimum: the sinks enter triode at the emitter troughs, and at 0.3 um OP1dB fell 0.5 dB at slow_cold and the common-mode tank conductance 0.5 mS at fast_cold} 100 340 0 0 0.2 0.2 {}
-T {Draw the sinks, the diode and the series device as one row of 2/0.13 um fingers: two dummies at each end, the fingers of M1 and M2 interleaved, and the four diode fingers with the two series fingers at the centre} 100 380 0 0 0.2 0.2 {}
+T {Draw the sinks, the diode and the series device in two rows of 2/0.13 um fingers, two fingers to a shared drain: M1 and M2 crossed by quadrant, a diode unit at the centre of each row with the series device beside it, a dummy at each end of each row. Keep each sink drain bus to its own quadrant, so rf_p and rf_n carry little wiring and almost no coupling} 100 380 0 0 0.2 0.2 {}
 T {Series device with its gate at vdd: it holds the diode's drain near the emitter level at slow_cold, where OP1dB binds, and the sinks there carry their share within 1 %. At the fast corners the drain stays below the emitter, and at fast_hot the sinks run 10 % high in high-linearity and 23 % in low-power} 1680 -120 0 0 0.2 0.2 {}
 N 0 -250 420 -250 {lab=vdd}
 N 420 -250 1120 -250 {lab=vdd}

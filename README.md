@@ -75,12 +75,12 @@ The derivative-superposition null holds in both ranges at the five corners and a
 
 ## Drawn blocks
 
-Every block of the signal path but the bias generator and the control logic is drawn, each by its own Magic script in layout/, and `make layout` builds every GDS and picture. Each drawn block has its own configuration of kind analog (signoff/BLOCK.toml) that takes it through the kit's DRC, LVS against its schematic, capacitance extraction and one row on the extracted block at the five corners. The centroid check covers the core's pairs and quad and the buffer's sink row, and each has a planted layout fault that the check catches. signoff/prolinea.toml simulates only mixer_core extracted so far. The other four blocks enter its whole-circuit runs from their schematics, because with all four drawn blocks the gain at slow_hot falls to -2.14 dB in high-linearity and -6.01 dB in low-power, 2.68 dB of it from the buffer's 143 um sink row and 0.76 dB from the load's wiring (signoff/pending).
+Every block of the signal path but the bias generator and the control logic is drawn, each by its own Magic script in layout/, and `make layout` builds every GDS and picture. Each drawn block has its own configuration of kind analog (signoff/BLOCK.toml) that takes it through the kit's DRC, LVS against its schematic, capacitance extraction and one row on the extracted block at the five corners. The centroid check covers the core's pairs and quad and the buffer's sink row, and each has a planted layout fault that the check catches. signoff/prolinea.toml simulates only mixer_core extracted so far. The other four blocks enter its whole-circuit runs from their schematics, because with all four drawn blocks the gain at slow_hot falls to -0.13 dB in high-linearity and -3.45 dB in low-power, mostly through the followers' base capacitance and the load's wiring, which tune the tank lower. Half coils of 0.41 nH bring it back to +1.69 and -1.28 dB, and that retune, which moves every whole-circuit row, is the next step (signoff/pending).
 
 | Block | Size | Matching | Row of its own configuration | Worst, extracted |
 |---|---|---|---|---|
 | mixer_core | 45.6 by 35.7 um | pairs interdigitated in common centroid with dummies, quad two by two | conversion gain, high-linearity, at least 0 dB (whole circuit) | +1.45 dB, slow_hot |
-| ef_buffer | 147.6 by 42.2 um | followers and dampers mirror-symmetric; one row of 130 fingers, both sinks interleaved, the diode and its series device at the centre, two dummies at each end | each sink's current against 15 times its reference, 0.85 to 1.2 | 1.108, fast_hot |
+| ef_buffer | 54.6 by 35.8 um | followers and dampers mirror-symmetric; two rows of two-finger units, the two sinks crossed by quadrant, a diode unit at the centre of each row beside the series device, a dummy at each end of each row | each sink's current against 15 times its reference, 0.85 to 1.2 | 1.108, fast_hot |
 | lc_load | 14.6 by 16.2 um | both resistors mirror-symmetric, the capacitor on the axis | resonance with the top's 0.45 nH half coils and 66 fF a side, 22.2 to 26 GHz | 22.33 GHz, slow_hot |
 | lo_input | 47.1 by 60.6 um | mirror-symmetric about the axis | lop against lon at 21.6 GHz, at most 0.1 dB | 0.000 dB |
 | if_input | 56.6 by 144.6 um | mirror-symmetric, both halves of each gate pair alike | secondary against primary gate amplitude at 2.4 GHz, at most 0.1 dB | 0.026 dB, fast_hot |
