@@ -149,9 +149,10 @@ BLOCKS := mixer_core ef_buffer lc_load lo_input if_input
 layout: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=doc/img/%_layout.png)
 
 # Make the three- and four-emitter npn13G2 from the kit's PCell
+# The PCell library writes fixed-name files in TMPDIR, so each build has its own.
 build/layout/npn13g2_nx%.gds: layout/npn13g2_cell.py
-	@mkdir -p $(@D)/tmp
-	TMPDIR=$(abspath $(@D)/tmp) $(KLAYOUT_PYTHON) $< $@ $*
+	@mkdir -p $(@D)/tmp_nx$*
+	TMPDIR=$(abspath $(@D)/tmp_nx$*) $(KLAYOUT_PYTHON) $< $@ $*
 
 # Draw the core in Magic, then add the centroid marks on TEXT (63/0)
 build/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_marks.py build/layout/npn13g2_nx3.gds
