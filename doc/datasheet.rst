@@ -110,8 +110,8 @@ Performance
 
 Every figure below is the worst over the five corners of the sign-off (typical, and
 slow_cold, fast_hot, slow_hot and fast_cold as in the table of corners), with the
-corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on this
-tree, from ``signoff run signoff/prolinea.toml``. The source column says what was
+corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on commit
+c63150e, from ``signoff run signoff/prolinea.toml``. The source column says what was
 simulated. The whole-circuit benches integrate trapezoidally at a relative tolerance
 of 1e-4, which reads the gain 0.16 dB higher and the quad's Vce 7 mV higher than
 the gear integration of the release before (design notes).

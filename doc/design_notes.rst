@@ -481,3 +481,13 @@ shared drain, crossed by quadrant, with a diode unit at the centre of each row, 
 each sink's drains gather on a bus of its own quadrant. The outputs carry 10.5 fF
 each and 0.56 fF between them, and the loss is 0.68 dB, most of it from the
 followers' base side, which tunes the tank lower.
+
+Two PCell builds sharing a temporary folder
+-------------------------------------------
+
+The first clean-clone CI run with the drawn buffer failed in its build. Under
+``make -j4`` the three- and four-emitter npn13G2 cells were built at once with one
+TMPDIR, and the kit's PCell library writes and then removes files of fixed names
+there, so one build removed a file that the other still needed. The input networks'
+layouts were then never built and their configurations failed. Each PCell build
+now has a TMPDIR of its own.

@@ -22,7 +22,7 @@ Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 on this tree (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, enable, powerdown, leakage, stability, and the model bench's whole-circuit run) and the ds_null bench use the extracted mixer_core, from its drawn layout, with every other block as its schematic. The whole-circuit transients integrate trapezoidally at a relative tolerance of 1e-4. The gear integration of the release before read the gain 0.16 dB low and the quad's Vce 7 mV low, which hid a miss of the window row (doc/design_notes.rst). The bias and startup benches simulate the bias generator and control logic alone, from their schematics. The model rows come from the Python model, fitted at each corner to block runs of the same CI run. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes do not list mixer_core among the cells simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
+The figures below come from the clean-clone CI run of 2026-12-23 on commit c63150e (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, enable, powerdown, leakage, stability, and the model bench's whole-circuit run) and the ds_null bench use the extracted mixer_core, from its drawn layout, with every other block as its schematic. The whole-circuit transients integrate trapezoidally at a relative tolerance of 1e-4. The gear integration of the release before read the gain 0.16 dB low and the quad's Vce 7 mV low, which hid a miss of the window row (doc/design_notes.rst). The bias and startup benches simulate the bias generator and control logic alone, from their schematics. The model rows come from the Python model, fitted at each corner to block runs of the same CI run. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes do not list mixer_core among the cells simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
 
 | Row | Limit | Source | Worst | Where | Best |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The figures come from `signoff run` of each configuration on this tree (extracte
 
 ![if_input layout, from make layout](doc/img/if_input_layout.png)
 
-The release before took 40 min 20 s on 8 cores in its clean-clone CI run, with the longest run 981 s (enable, slow_hot, low-power), against an aim of 25 minutes and 8 minutes. This tree cuts the simulation. Trapezoidal integration takes about 0.7 of the time of gear at the same tolerance. The 0.75 kohm gate-bias resistors end the enable runs at slow_cold 62.5 ns after the edge, where they ran to 87.5 ns. The tank fault is caught by the gain row's short runs in place of the model bench's, and the small configurations run beside prolinea.toml. A `signoff run` of prolinea.toml's rows on this tree took 1352 s with some other load on the machine, in which the spec runs spent 145 minutes of one core (enable 75, compression 50), besides the model bench's.
+CI took 21 min 46 s on 8 cores in the clean-clone run of commit c63150e (`bash .ci/run` with an empty HOME, 10 passed, 0 failed). `signoff run signoff/prolinea.toml` took 1261 s (1215 s of rows and 45 s of planted faults), and the other configurations ran beside it (crossings.toml 80 s, mixer_core.toml 74 s, ef_buffer.toml 55 s, if_input.toml and lc_load.toml 49 s, lo_input.toml 44 s). By the file times of their run folders the spec runs spent 132 minutes of one core, of which the enable runs took 63 and the compression runs 44, besides the model bench's. The longest single run is an enable run, 551 s at slow_hot in low-power, which misses the aim of 8 minutes a run; the power-down run at fast_hot took 411 s. The release before took 40 min 20 s with its longest run at 981 s. This tree cuts the simulation. Trapezoidal integration takes about 0.7 of the time of gear at the same tolerance. The 0.75 kohm gate-bias resistors end the enable runs at slow_cold 62.5 ns after the edge, where they ran to 87.5 ns. The tank fault is caught by the gain row's short runs in place of the model bench's, and the small configurations run beside prolinea.toml. What is left of an enable run is mostly the bias generator's own start and settling: its reference starts 6 to 9 ns after en and its mirror gates settle with a time constant of about 7 ns (a probe of the bias nodes at slow_cold and slow_hot), so a shorter run needs a faster reference. A first CI run of commit a8d82c3 failed in its build on a race between the two PCell builds (design notes).
 
 ## Commands
 
