@@ -155,7 +155,7 @@ build/layout/npn13g2_nx%.gds: layout/npn13g2_cell.py
 	TMPDIR=$(abspath $(@D)/tmp_nx$*) $(KLAYOUT_PYTHON) $< $@ $*
 
 # Draw the core in Magic, then add the centroid marks on TEXT (63/0)
-build/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_marks.py build/layout/npn13g2_nx3.gds
+build/layout/mixer_core.gds: layout/mixer_core.tcl layout/paint.tcl layout/add_marks.py build/layout/npn13g2_nx3.gds
 	rm -f $(@D)/mixer_core_magic.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/mixer_core.tcl) > magic.log 2>&1 < /dev/null
 	@grep '^layout:' $(@D)/magic.log
@@ -163,7 +163,7 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_marks.py build/lay
 	$(KLAYOUT_PYTHON) layout/add_marks.py $(@D)/mixer_core_magic.gds $(@D)/mixer_core_marks.txt $@
 
 # Draw the buffer in Magic, then add its centroid marks
-build/layout/ef_buffer.gds: layout/ef_buffer.tcl layout/add_marks.py build/layout/npn13g2_nx4.gds
+build/layout/ef_buffer.gds: layout/ef_buffer.tcl layout/paint.tcl layout/add_marks.py build/layout/npn13g2_nx4.gds
 	rm -f $(@D)/ef_buffer_magic.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ef_buffer.tcl) > ef_buffer_magic.log 2>&1 < /dev/null
 	@grep '^layout:' $(@D)/ef_buffer_magic.log
@@ -171,7 +171,7 @@ build/layout/ef_buffer.gds: layout/ef_buffer.tcl layout/add_marks.py build/layou
 	$(KLAYOUT_PYTHON) layout/add_marks.py $(@D)/ef_buffer_magic.gds $(@D)/ef_buffer_marks.txt $@ ef_buffer
 
 # Draw the load and the two input networks in Magic
-build/layout/lc_load.gds build/layout/lo_input.gds build/layout/if_input.gds: build/layout/%.gds: layout/%.tcl
+build/layout/lc_load.gds build/layout/lo_input.gds build/layout/if_input.gds: build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/passives.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*_magic.log 2>&1 < /dev/null

@@ -1,53 +1,10 @@
 # LO input layout
 
-# Paint helpers
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    label $name center $layer
-    port make
-}
-proc tap {x1 y1 x2 y2} {
-    rect ptap [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
-    rect ptapc [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-    rect metal1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
-}
-# Stack vias from Metal2 up to the layer given
-proc stack {top x1 y1 x2 y2} {
-    foreach via {via2 via3 via4 via5} {
-        rect $via $x1 $y1 $x2 $y2
-        if {$via eq $top} break
-    }
-}
-
-# Make one device cell and keep only its definition
-proc device {name generator args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    set def [lindex [cellname list children lo_input] 0]
-    select cell $name
-    delete
-    cellname rename $def $name
-    if {$generator eq "rppd"} {dict set ::rppd $name [list [dict get $args w] [dict get $args l]]}
-}
-
-# Magic writes rppd without EXTBlock (111/0), so it is added as a mask hint
-# (read in um) over each rppd's pSD, which reaches 0.18 um past the poly,
-# whose heads reach 0.43 um past the body.
-set rppd {}
-set extblock {}
-proc extblock {cell x y turn} {
-    lassign [dict get $::rppd $cell] w l
-    set hx [expr {$w / 2.0 + 0.18}]
-    set hy [expr {$l / 2.0 + 0.61}]
-    if {$turn == 90} {lassign [list $hy $hx] hx hy}
-    lappend ::extblock [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
+source [file join [file dirname [info script]] paint.tcl]
+source [file join [file dirname [info script]] passives.tcl]
 
 puts "layout: lo_input"
+set block lo_input
 load lo_input
 snap internal
 
