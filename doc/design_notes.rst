@@ -491,3 +491,12 @@ TMPDIR, and the kit's PCell library writes and then removes files of fixed names
 there, so one build removed a file that the other still needed. The input networks'
 layouts were then never built and their configurations failed. Each PCell build
 now has a TMPDIR of its own.
+
+Tank fault patch after the wires
+--------------------------------
+
+Once the drawn blocks' schematics got wires, the planted fault
+tank_capacitor_doubled no longer applied, because its patch held the old lines
+of the load's schematic, and a signoff run of prolinea.toml ended SIGNOFF FAIL in
+its faults check. The patch was made again against the wired schematic. It
+changes only C1's size, as before.

@@ -85,7 +85,7 @@ Every block of the signal path but the bias generator and the control logic is d
 | lo_input | 47.1 by 60.6 um | mirror-symmetric about the axis | lop against lon at 21.6 GHz, at most 0.1 dB | 0.000 dB |
 | if_input | 56.6 by 144.6 um | mirror-symmetric, both halves of each gate pair alike | secondary against primary gate amplitude at 2.4 GHz, at most 0.1 dB | 0.026 dB, fast_hot |
 
-The figures come from `signoff run` of each configuration on this tree (extracted blocks; the core's row from signoff/prolinea.toml).
+The figures come from `signoff run` of each configuration in the clean-clone CI run of commit c63150e (extracted blocks; the core's row from signoff/prolinea.toml). The gains with the four blocks extracted come from `signoff sim` of the upconv bench at slow_hot on that tree, with each block's layout added to prolinea.toml's cells, outside CI.
 
 ![ef_buffer layout, from make layout](doc/img/ef_buffer_layout.png)
 
