@@ -3,7 +3,7 @@ Enable edge to RF output
 .include ../spice/leaves.spice
 .include fixture.spice
 .param hl=1 edge=1
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 
 * supplies
 vsup vdd 0 {vdd}
@@ -18,6 +18,11 @@ xlo lo_p lo_n lo_source peak=0.4472
 
 xdut vdd 0 if_p if_n lo_p lo_n rf_p rf_n en hl prolinea
 rload rf_p rf_n 100
+
+* Both runs use reltol 1e-3. The edge run is read against the reference, so
+* the settle time came out as at 1e-4 at slow_hot, slow_cold and fast_cold,
+* and the stop within one pause, with 0.6 of the time points, though the
+* level itself reads 0.1 dB low.
 
 * The run with the edge pauses every six 416.67 ps windows from 12 ns and
 * stops once each of its last 24 windows lies within 0.08 dB of the reference

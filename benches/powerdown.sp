@@ -34,13 +34,15 @@ rload rf_p rf_n 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Allow 100 ps steps once the sources stop. Without a limit of its own the run
+* was held to the 10 ps print step and took three times as long.
 foreach range 0 1
   foreach way 0 1
     alterparam hl = $range
     alterparam release = $way
     reset
     save i(vsup) v(en)
-    tran 10p 160n
+    tran 10p 160n 0 100p
     let idd = -i(vsup)
     let en_pin = v(en)
     wrdata pd_{$range}_{$way}.txt idd en_pin

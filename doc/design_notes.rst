@@ -500,3 +500,33 @@ tank_capacitor_doubled no longer applied, because its patch held the old lines
 of the load's schematic, and a signoff run of prolinea.toml ended SIGNOFF FAIL in
 its faults check. The patch was made again against the wired schematic. It
 changes only C1's size, as before.
+
+Enable and power-down runs over 8 minutes
+-----------------------------------------
+
+In the clean-clone CI run of commit c63150e the enable run at slow_hot in
+low-power took 551 s and the power-down run 411 s, against 8 minutes of one core.
+The enable runs had no idle stretch to cut: trapezoidal integration at 1e-4 took
+a step of 1.16 ps on average (64 000 points for 74 ns), set by its error
+estimate and not by the 2 ps step limit, which a 4 ps limit left unchanged.
+Because the edge run is judged against its own reference run, both now use a
+tolerance of 1e-3 (single runs, extracted core):
+
+==================  ===========  ===========  ==============  ===========
+Corner and range    reltol       Settle time  Record ends at  Time points
+==================  ===========  ===========  ==============  ===========
+slow_hot, lp        1e-4         38.33 ns     72.5 ns         64 004
+slow_hot, lp        1e-3         38.33 ns     72.5 ns         37 536
+slow_cold, lp       1e-4 (CI)    29.58 ns     62.5 ns
+slow_cold, lp       1e-3         29.58 ns     65.0 ns
+fast_cold, hl       1e-4 (CI)    20.00 ns     47.5 ns
+fast_cold, hl       1e-3         20.00 ns     47.5 ns
+==================  ===========  ===========  ==============  ===========
+
+The reference level reads 0.10 dB lower at 1e-3 (0.03674 against 0.03718 V),
+which both runs share. The power-down deck stopped its sources 2 ns after the
+edge so that the rest of each case could take long steps, but a transient
+without a step limit of its own is held to its print step, so each case still
+took 20 000 steps of 10 ps. With a 100 ps limit a case takes about 6 300 steps,
+the run at fast_hot 128 s where it took 427 s, and the figure is unchanged at
+3.950 uA (powerdown, signoff sim, fast_hot, extracted core).
