@@ -7,10 +7,10 @@ Bias generator start-up
 * follower sinks as drawn in ef_buffer, drains at the supply
 * The followers themselves are left out: their self-heating gives no operating point at zero supply and -40 C.
 .subckt sink_load vdd vss ibf
-xdiode drain ibf vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xdiode drain ibf vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xseries ibf vdd drain vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xsinkp vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=60 m=1
-xsinkn vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=60 m=1
+xsinkp vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=30 m=1
+xsinkn vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=30 m=1
 .ends sink_load
 
 * run 1, supply ramp with en tied to the supply

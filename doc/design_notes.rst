@@ -530,3 +530,17 @@ without a step limit of its own is held to its print step, so each case still
 took 20 000 steps of 10 ps. With a 100 ps limit a case takes about 6 300 steps,
 the run at fast_hot 128 s where it took 427 s, and the figure is unchanged at
 3.950 uA (powerdown, signoff sim, fast_hot, extracted core).
+
+Sink fingers extracted one by one
+---------------------------------
+
+With the buffer's layout added to the whole circuit, every time point of the
+upconv run at slow_hot cost about 1.7 times as much (26.9 s against 15.5 s),
+because Magic extracts every finger as a transistor of its own and the sink
+array of 2 um fingers came out as 130 MOS devices where the schematic has six.
+The sinks and the diode are now drawn in 4 um fingers, each sink quadrant a run
+of 15 on shared diffusion, so the extracted buffer has 68 MOS devices and a run
+takes 19.5 to 21.5 s. The outputs carry 5.3 fF each of wiring to vss where they
+carried 10.5 fF, and the gain at slow_hot rose by 0.08 dB in high-linearity and
+0.16 dB in low-power (upconv, signoff sim with the four blocks extracted). The
+end dummies stay one finger of 2 um each, the size of M5 and M6.

@@ -18,7 +18,7 @@ load ef_buffer
 snap internal
 set marks [open ef_buffer_marks.txt w]
 
-# Make the units: a two-finger sink unit, a one-finger dummy, both resistors and the damping capacitor
+# Make the units: the sink runs, the diode finger, the series pair, a dummy, both resistors and the damping capacitor
 # Each generator call leaves an instance, which is deleted; its cell is kept by name.
 proc unit {name generator args} {
     set before [cellname list children ef_buffer]
@@ -31,98 +31,160 @@ proc unit {name generator args} {
     delete
     cellname rename $made $name
 }
-unit mos_pair sg13_lv_nmos w 2 l 0.13 nf 2 guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
 
-# Trim the pair's contacts: the drain keeps its lower three and each source its
-# upper three, so no source metal runs beside the drain's. Full strips cost the
-# output about 0.5 fF a pair.
-load mos_pair
-foreach {x1 y1 x2 y2} {-0.66 -1.095 -0.32 -0.095  0.32 -1.095 0.66 -0.095  -0.19 -0.095 0.19 0.905} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    erase ndiffc
-    erase metal1
-    paint ndiff
+# Trim a device's contacts: each drain strip keeps those below y = -0.095 and
+# each source strip those above it, so no source metal runs beside a drain's.
+# Strips are given as x ranges.
+proc trim {cell bottom top drains sources} {
+    load $cell
+    foreach {x1 x2} $drains {
+        box values ${x1}um -0.095um ${x2}um ${top}um
+        erase ndiffc
+        erase metal1
+        paint ndiff
+    }
+    foreach {x1 x2} $sources {
+        box values ${x1}um ${bottom}um ${x2}um -0.095um
+        erase ndiffc
+        erase metal1
+        paint ndiff
+    }
+    load ef_buffer
 }
-load ef_buffer
+
+# Sink runs of 15 fingers of 4/0.13 um on one diffusion, 0.51 um apart, with
+# 16 strips (strip k at x = -3.825 + 0.51 k). The run left of the axis has its
+# drains on the odd strips, so its end drain faces the axis, and the run right
+# of it is its mirror image.
+set fingers 15
+set strips {}
+for {set k 0} {$k <= $fingers} {incr k} {
+    lappend strips [expr {-3.825 + 0.51 * $k}]
+}
+foreach {cell parity} {run_drain_right 1 run_drain_left 0} {
+    unit $cell sg13_lv_nmos w 4 l 0.13 nf $fingers guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [lindex $strips $k]
+        set range [list [expr {max($x - 0.19, -3.975)}] [expr {min($x + 0.19, 3.975)}]]
+        if {$k % 2 == $parity} {lappend drains {*}$range} else {lappend sources {*}$range}
+    }
+    trim $cell -2.095 1.905 $drains $sources
+}
+
+# The diode finger is the same 4/0.13 um finger alone, source left, drain right
+unit diode_unit sg13_lv_nmos w 4 l 0.13 nf 1 guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+trim diode_unit -2.095 1.905 {0.065 0.405} {-0.405 -0.065}
+
+# The series device keeps its two 2 um fingers round a shared drain
+unit mos_pair sg13_lv_nmos w 2 l 0.13 nf 2 guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+trim mos_pair -1.095 0.905 {-0.19 0.19} {-0.66 -0.32 0.32 0.66}
+
 unit mos_unit sg13_lv_nmos w 2 l 0.13 nf 1 guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
 unit stopper rppd w 2 l 0.5 guard 0 bar 0
 unit damper rppd w 1 l 1.6 guard 0 bar 0
 unit cmim_8x8 cap_cmim w 8 l 8
 
-# Sink array: row y and its units, each two fingers round a shared drain.
-# A is XM1 (rf_p), B is XM2 (rf_n), C the diode XM3. The sinks are crossed by
-# quadrant, so each drain bus is a quarter of a row and rf_p never runs beside rf_n.
-set rows [list \
-    0.0  [string repeat A 15]C[string repeat B 15] \
-    -3.0 [string repeat B 15]C[string repeat A 15]]
-set pitch 1.6
-set halves {A sink:a B sink:b C diode:centre}
-set xring 27.0
+# Sink array: row y and its units from left to right. A is XM1 (rf_p), B is
+# XM2 (rf_n), each a run of 15 fingers, and C one finger of the diode XM3. The
+# sinks are crossed by quadrant, so each drain bus is a quarter of the array
+# and rf_p never runs beside rf_n.
+set rows {
+    0.0  {A C B}
+    -5.0 {B C A}
+}
+set widths {A 7.95 B 7.95 C 0.81}
+set halves {A sink:a B sink:b}
+set gap 0.29
+set xring 15.5
+set rowwidth [expr {-$gap}]
+foreach kind [lindex $rows 1] {
+    set rowwidth [expr {$rowwidth + [dict get $widths $kind] + $gap}]
+}
+set xend [expr {$rowwidth / 2.0}]
 
-# A one-finger dummy (XM5, XM6) closes each end of each row, 0.29 um of active from the last unit
-set n [string length [lindex $rows 1]]
-set xend [expr {($n - 1) / 2.0 * $pitch}]
-set xdummy [expr {$xend + 1.355}]
+# A one-finger dummy (XM5, XM6) closes each end of each row, 0.29 um of active from the last run
+set xdummy [expr {$xend + $gap + 0.405}]
+
+proc via_down {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 1.645}] [expr {$x + 0.13}] [expr {$y - 1.355}]}
+proc via_up {x y} {rect via1 [expr {$x - 0.13}] [expr {$y + 1.055}] [expr {$x + 0.13}] [expr {$y + 1.345}]}
 
 foreach {y pattern} $rows {
-    puts "layout: placing the sink row at y = $y, $n units"
-    for {set i 0} {$i < $n} {incr i} {
-        set kind [string index $pattern $i]
-        set x [expr {($i - ($n - 1) / 2.0) * $pitch}]
-        place mos_pair $x $y
-        foreach dx {-0.255 0.255} {
-            puts $marks [format "%.3f %.3f %s" [expr {$x + $dx}] $y [dict get $halves $kind]]
+    puts "layout: placing the sink row at y = $y, $pattern"
+    set x [expr {-$xend}]
+    foreach kind $pattern {
+        set width [dict get $widths $kind]
+        set xc [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width + $gap}]
+
+        # Diode finger: drain via and its own short bus, source via to vss
+        if {$kind eq "C"} {
+            place diode_unit $xc $y
+            puts $marks [format "%.3f %.3f diode:centre" $xc $y]
+            via_down [expr {$xc + 0.255}] $y
+            via_up [expr {$xc - 0.255}] $y
+            rect metal2 [expr {$xc - 0.425}] [expr {$y - 1.8}] [expr {$xc + 0.425}] [expr {$y - 1.2}]
+            continue
         }
 
-        # Drain via to its bus, source vias to vss
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.87}] [expr {$x + 0.13}] [expr {$y - 0.58}]
-        foreach dx {-0.51 0.51} {
-            rect via1 [expr {$x + $dx - 0.13}] [expr {$y + 0.34}] [expr {$x + $dx + 0.13}] [expr {$y + 0.63}]
+        # Sink run: drain end toward the axis
+        set parity [expr {$xc < 0 ? 1 : 0}]
+        place [expr {$parity ? "run_drain_right" : "run_drain_left"}] $xc $y
+        for {set j 0} {$j < $fingers} {incr j} {
+            puts $marks [format "%.3f %.3f %s" [expr {$xc - 3.57 + 0.51 * $j}] $y [dict get $halves $kind]]
         }
+        set drains {}
+        set k 0
+        foreach dx $strips {
+            if {$k % 2 == $parity} {
+                via_down [expr {$xc + $dx}] $y
+                lappend drains [expr {$xc + $dx}]
+            } else {
+                via_up [expr {$xc + $dx}] $y
+            }
+            incr k
+        }
+
+        # Drain bus on Metal2 along the run
+        rect metal2 [expr {[lindex $drains 0] - 0.17}] [expr {$y - 1.8}] [expr {[lindex $drains end] + 0.17}] [expr {$y - 1.2}]
     }
 
     # Join every gate of the row to ibf on Metal1 above the contacts
-    rect metal1 [expr {-$xend - 0.385}] [expr {$y + 1.045}] [expr {$xend + 0.385}] [expr {$y + 1.335}]
-
-    # Drain buses on Metal2, one for each run of like units
-    set start 0
-    for {set i 1} {$i <= $n} {incr i} {
-        if {$i < $n && [string index $pattern $i] eq [string index $pattern $start]} continue
-        set x1 [expr {($start - ($n - 1) / 2.0) * $pitch - 0.3}]
-        set x2 [expr {($i - 1 - ($n - 1) / 2.0) * $pitch + 0.3}]
-        rect metal2 $x1 [expr {$y - 1.025}] $x2 [expr {$y - 0.425}]
-        set start $i
-    }
+    rect metal1 [expr {-$xend + 0.275}] [expr {$y + 2.045}] [expr {$xend - 0.275}] [expr {$y + 2.335}]
 
     # vss bus over the sources, out to the ring on both sides
-    rect metal2 [expr {-$xring - 0.2}] [expr {$y + 0.235}] [expr {$xring + 0.2}] [expr {$y + 0.735}]
+    rect metal2 [expr {-$xring - 0.2}] [expr {$y + 0.95}] [expr {$xring + 0.2}] [expr {$y + 1.45}]
     foreach s {-1 1} {
-        rect via1 [expr {$s * $xring - 0.2}] [expr {$y + 0.34}] [expr {$s * $xring + 0.2}] [expr {$y + 0.63}]
+        rect via1 [expr {$s * $xring - 0.2}] [expr {$y + 1.055}] [expr {$s * $xring + 0.2}] [expr {$y + 1.345}]
     }
 
-    # Dummies, with the gate tied to the inner strip
+    # Dummies, 2 um wide, centred on the row, with gate and strips tied to vss.
+    # Their poly runs on over the field to the length of the sink gates, so the
+    # end fingers see a neighbour along their whole width.
     foreach s {-1 1} {
         set x [expr {$s * $xdummy}]
         place mos_unit $x $y
         puts $marks [format "%.3f %.3f sink:dummy" $x $y]
+        rect metal1 [expr {$x - 0.385}] [expr {$y + 0.835}] [expr {$x + 0.385}] [expr {$y + 1.45}]
         foreach dx {-0.255 0.255} {
-            rect via1 [expr {$x + $dx - 0.13}] [expr {$y + 0.34}] [expr {$x + $dx + 0.13}] [expr {$y + 0.63}]
+            via_up [expr {$x + $dx}] $y
         }
-        rect metal1 [expr {$x + $s * 0.13}] [expr {$y + 1.045}] [expr {$x - $s * 0.385}] [expr {$y + 1.205}]
-        rect metal1 [expr {$x - $s * 0.125}] [expr {$y + 0.835}] [expr {$x - $s * 0.385}] [expr {$y + 1.205}]
+        rect poly [expr {$x - 0.065}] [expr {$y - 2.275}] [expr {$x + 0.065}] [expr {$y - 1.275}]
+        rect poly [expr {$x - 0.065}] [expr {$y + 1.275}] [expr {$x + 0.065}] [expr {$y + 1.975}]
     }
 }
 set ytop_row [lindex $rows 0]
 set ybottom_row [lindex $rows 2]
-set ydrain_top [expr {$ytop_row - 0.725}]
-set ydrain_bottom [expr {$ybottom_row - 0.725}]
+set ydrain_top [expr {$ytop_row - 1.5}]
+set ydrain_bottom [expr {$ybottom_row - 1.5}]
 
 # Cross-link each sink's two quadrants on Metal4: net, top-row column,
 # bottom-row column and link height. The links are mirror images and cross
 # once, rf_n's Metal4 over rf_p's Metal3 column.
 set links {
-    rf_p -1.6  3.2 -2.4
-    rf_n  1.6 -3.2 -1.4
+    rf_p -1.6  3.2 -3.6
+    rf_n  1.6 -3.2 -2.5
 }
 foreach {net xtop xbottom ylink} $links {
     puts "layout: linking the $net quadrants"
@@ -140,20 +202,20 @@ foreach {net xtop xbottom ylink} $links {
 foreach s {-1 1} {
     set x [expr {$s * 0.8}]
     foreach y [list $ytop_row $ybottom_row] {
-        rect metal2 [expr {$x - 0.2}] [expr {$y + 0.99}] [expr {$x + 0.2}] [expr {$y + 1.39}]
-        rect via1 [expr {$x - 0.15}] [expr {$y + 1.045}] [expr {$x + 0.15}] [expr {$y + 1.335}]
-        rect via2 [expr {$x - 0.15}] [expr {$y + 1.04}] [expr {$x + 0.15}] [expr {$y + 1.34}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y + 1.99}] [expr {$x + 0.2}] [expr {$y + 2.39}]
+        rect via1 [expr {$x - 0.15}] [expr {$y + 2.045}] [expr {$x + 0.15}] [expr {$y + 2.335}]
+        rect via2 [expr {$x - 0.15}] [expr {$y + 2.04}] [expr {$x + 0.15}] [expr {$y + 2.34}]
     }
-    rect metal3 [expr {$x - 0.15}] [expr {$ybottom_row + 1.04}] [expr {$x + 0.15}] [expr {$ytop_row + 1.34}]
+    rect metal3 [expr {$x - 0.15}] [expr {$ybottom_row + 2.04}] [expr {$x + 0.15}] [expr {$ytop_row + 2.34}]
 }
 pin ibf metal3 -0.95 -0.3 -0.65 0.3
 
 # Series device XM4 above the array on the axis: its outer strips (ibf) drop
 # onto the top row's gate bar, its shared strip (diode) joins both diode drains
-set ys 2.8
+set ys 3.8
 place mos_pair 0 $ys
 foreach dx {-0.51 0.51} {
-    rect metal1 [expr {$dx - 0.13}] [expr {$ytop_row + 1.2}] [expr {$dx + 0.13}] [expr {$ys + 0.3}]
+    rect metal1 [expr {$dx - 0.13}] [expr {$ytop_row + 2.2}] [expr {$dx + 0.13}] [expr {$ys + 0.3}]
 }
 rect metal2 -0.2 [expr {$ys - 0.95}] 0.2 [expr {$ys - 0.55}]
 rect via1 -0.13 [expr {$ys - 0.9}] 0.13 [expr {$ys - 0.61}]
@@ -170,19 +232,19 @@ rect via1 -0.15 [expr {$ys + 1.045}] 0.15 [expr {$ys + 1.335}]
 rect via2 -0.15 [expr {$ys + 1.04}] 0.15 [expr {$ys + 1.34}]
 
 # Follower halves: side, device, input, base, emitter and damper nets
-# Q2 and its RC are Q1 and its RC mirrored about the axis. Each emitter lands
-# on the middle of its own sink's top-row quadrant.
+# Q2 and its RC are Q1 and its RC mirrored about the axis. Each emitter drops
+# onto its own sink's top-row quadrant, 1.5 um from the npn's centre toward the axis.
 set followers {
     -1 Q1 outp basep rf_p dampp
      1 Q2 outn basen rf_n dampn
 }
-set yq 7.0
+set yq 8.0
 set yr [expr {$yq - 4.55}]
 set yd [expr {$yq + 8.0}]
 set yc [expr {$yq + 15.5}]
 set ytop [expr {$yq + 23.0}]
 set yrail [expr {$yq + 4.3}]
-set xq 12.8
+set xq 8.0
 set xstop 2.4
 foreach {s name in base out damp} $followers {
     puts "layout: placing $name and its RC"
@@ -208,9 +270,10 @@ foreach {s name in base out damp} $followers {
 
     # Emitter bar to Metal3, down to its sink bus and up to the damper
     rect via2 [expr {$cx - 2.7}] [expr {$yq - 0.7}] [expr {$cx + 2.7}] [expr {$yq + 0.7}]
-    rect metal3 [expr {$cx - 1.0}] [expr {$ydrain_top - 0.2}] [expr {$cx + 1.0}] $yq
-    rect via2 [expr {$cx - 1.0}] [expr {$ydrain_top - 0.15}] [expr {$cx + 1.0}] [expr {$ydrain_top + 0.15}]
-    pin $out metal3 [expr {$cx - 1.0}] 2.0 [expr {$cx + 1.0}] 3.0
+    set xe [expr {$cx - $s * 1.5}]
+    rect metal3 [expr {$xe - 1.0}] [expr {$ydrain_top - 0.2}] [expr {$xe + 1.0}] $yq
+    rect via2 [expr {$xe - 1.0}] [expr {$ydrain_top - 0.15}] [expr {$xe + 1.0}] [expr {$ydrain_top + 0.15}]
+    pin $out metal3 [expr {$xe - 1.0}] 2.0 [expr {$xe + 1.0}] 3.0
     place damper $cx $yd
     rect metal3 [expr {$cx - 0.5}] $yq [expr {$cx + 0.5}] [expr {$yd - 0.855}]
     rect via2 [expr {$cx - 0.4}] [expr {$yd - 1.21}] [expr {$cx + 0.4}] [expr {$yd - 0.87}]

@@ -8,8 +8,8 @@ T {Emitter follower buffer} -300 -420 0 0 0.4 0.4 {}
 T {Nx = 4: 1.5 mA an emitter at 6 mA keeps fT high, and 0.5 mA at 2 mA still works} 460 -150 0 0 0.2 0.2 {}
 T {100 ohm stoppers: series loss ahead of the negative input resistance above 20 GHz. Larger ones cost buffer gain} 100 -350 0 0 0.2 0.2 {}
 T {490 ohm and about 100 fF to vss: damps common mode, which the 100 ohm load leaves free. A smaller resistor loads the 24 GHz output} 600 40 0 0 0.2 0.2 {}
-T {Each sink is 60 fingers of 2/0.13 um against the diode's 4 identical fingers, so 6 mA from 400 uA and 2 mA from 133 uA, and the diode's threshold spread is half a single finger's. The sink drain capacitance loads the emitter at 24 GHz and set the output compression, so the width stays at 120 um. Keep L at minimum: the sinks enter triode at the emitter troughs, and at 0.3 um OP1dB fell 0.5 dB at slow_cold and the common-mode tank conductance 0.5 mS at fast_cold} 100 340 0 0 0.2 0.2 {}
-T {Draw the sinks, the diode and the series device in two rows of 2/0.13 um fingers, two fingers to a shared drain: M1 and M2 crossed by quadrant, a diode unit at the centre of each row with the series device beside it, a dummy at each end of each row. Keep each sink drain bus to its own quadrant, so rf_p and rf_n carry little wiring and almost no coupling} 100 380 0 0 0.2 0.2 {}
+T {Each sink is 30 fingers of 4/0.13 um against the diode's 2 identical fingers, so 6 mA from 400 uA and 2 mA from 133 uA. 4 um fingers halve the transistors that the extracted buffer brings into every whole-circuit run. The sink drain capacitance loads the emitter at 24 GHz and set the output compression, so the width stays at 120 um. Keep L at minimum: the sinks enter triode at the emitter troughs, and at 0.3 um OP1dB fell 0.5 dB at slow_cold and the common-mode tank conductance 0.5 mS at fast_cold} 100 340 0 0 0.2 0.2 {}
+T {Draw the sinks and the diode in two rows of 4/0.13 um fingers, each sink quadrant one run of 15 fingers on shared diffusion: M1 and M2 crossed by quadrant, a diode finger at the centre of each row, the series device above on the axis, a dummy at each end of each row. Keep each sink drain bus to its own quadrant, so rf_p and rf_n carry little wiring and almost no coupling} 100 380 0 0 0.2 0.2 {}
 T {Series device with its gate at vdd: it holds the diode's drain near the emitter level at slow_cold, where OP1dB binds, and the sinks there carry their share within 1 %. At the fast corners the drain stays below the emitter, and at fast_hot the sinks run 10 % high in high-linearity and 23 % in low-power} 1680 -120 0 0 0.2 0.2 {}
 N 0 -250 420 -250 {lab=vdd}
 N 420 -250 1120 -250 {lab=vdd}
@@ -68,17 +68,17 @@ C {sg13g2_pr/cap_cmim.sym} 1260 150 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=
 N 1260 90 1260 120 {lab=dampn}
 C {lab_pin.sym} 1260 120 0 1 {name=p26 lab=dampn}
 N 1260 180 1260 300 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M1 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M1 l=0.13u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 420 0 420 70 {lab=rf_p}
 N 420 130 420 300 {lab=vss}
 C {lab_pin.sym} 380 100 0 0 {name=p29 lab=ibf}
 C {lab_pin.sym} 420 100 0 1 {name=p31 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M2 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M2 l=0.13u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 0 1120 70 {lab=rf_n}
 N 1120 130 1120 300 {lab=vss}
 C {lab_pin.sym} 1080 100 0 0 {name=p33 lab=ibf}
 C {lab_pin.sym} 1120 100 0 1 {name=p35 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 10 1620 40 {lab=diode_drain}
 N 1620 40 1620 70 {lab=diode_drain}
 C {lab_pin.sym} 1620 40 0 1 {name=p36 lab=diode_drain}
