@@ -10,8 +10,8 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p5
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
-# Files that every simulation reads: leaf netlists, the Python environment and the drawn core
-SIM_INPUTS := $(NETLISTS) $(VENV)/done build/layout/mixer_core.gds
+# Files that every simulation reads: leaf netlists, the Python environment and the drawn blocks
+SIM_INPUTS := $(NETLISTS) $(VENV)/done $(patsubst %,build/layout/%.gds,mixer_core ef_buffer lc_load lo_input if_input)
 
 comma := ,
 empty :=

@@ -15,8 +15,8 @@ xltn outn vdd coil l=0.45n freq=24e9 q=12
 xdut vdd 0 outp outn lc_load
 
 * quad collectors, follower bases and collector routes, per side
-* 66 fF is what the rest of the top presents at each tank node at typical,
-* high-linearity, with the extracted core and the routes' 22 fF estimate.
+* 66 fF is what the rest of the top presented at each tank node at typical,
+* high-linearity, with only the core extracted and the routes' 22 fF estimate.
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 

@@ -544,3 +544,48 @@ takes 19.5 to 21.5 s. The outputs carry 5.3 fF each of wiring to vss where they
 carried 10.5 fF, and the gain at slow_hot rose by 0.08 dB in high-linearity and
 0.16 dB in low-power (upconv, signoff sim with the four blocks extracted). The
 end dummies stay one finger of 2 um each, the size of M5 and M6.
+
+Tank retune with the signal path extracted
+------------------------------------------
+
+With all four blocks of the signal path extracted the gain at slow_hot fell to
+-0.04 dB in high-linearity and -3.28 dB in low-power (upconv, signoff sim), below
+the low-power row's -3 dB, because the followers' base side and the input
+networks' wiring tune the tank lower. Three retunes were tried (signoff sim, extracted
+blocks, capacitance and conductance changes first modelled in the top):
+
+- Half coils of 0.41 nH in place of 0.45 nH gave +1.69 and -1.28 dB at slow_hot, but
+  the window row's quad Vce at fast_cold rose to 1.630 V, since the 1 dB point
+  there moved past the -10 dBm step of the sweep.
+- Damping resistors of rsil, whose resistance rises with heat, gave +2.46 and
+  -0.42 dB at slow_hot with 0.41 nH, but the lower gain cold moved fast_cold's 1 dB
+  point further out and the window row's Vce to 1.659 V.
+- A smaller cross capacitor alone: 4 fF less across the tank gave +1.75 and
+  -1.09 dB, with the window row's Vce at 1.636 V (1 dB point at -9.6 dBm in).
+
+The tank now keeps its 0.45 nH half coils, C1 is 3.25 um square (2.5 fF less than
+before) and the damping resistors are 1.2 kohm (9 um of rppd). The higher
+resistance raises the gain at every corner, so fast_cold compresses at -11.7 dBm
+in, below the sweep's -10 dBm step, while slow_hot gains. A run of
+signoff/prolinea.toml on that tree met every row but one: the gain at slow_hot was
++1.67 and -1.24 dB, the window row's Vce 1.599 V, the locked Vce row's 1.495 V and the
+least tank conductance 0.49 mS (fast_cold, low-power).
+
+The row that missed was op1db_mismatch_lo_high, -6.10 dBm in one of its five
+samples. The extracted buffer and inputs leave the quad less room on +3 dBm LO
+peaks, and the nominal OP1dB there is -5.80 dBm whether the damping resistors are
+1.2 or 0.9 kohm. A current drawn from the lob node, which raised delta by 20 mV at
+slow_hot, gave at least -5.97 dBm over the five samples and moved the null ratio at
+slow_hot from 0.246 to 0.271 (ds_null). lo_input's delta resistor is now one
+55.5 um rsil strip, so delta rises to about 0.121 V at slow_hot and falls to 0.057 V
+at fast_cold, where the window row's Vce sits.
+
+Mask hints lost on the LO input
+-------------------------------
+
+With its rppd delta resistor removed, lo_input failed LVS: its base resistors came
+out as plain poly. The EXTBlock boxes that the block's script set as a mask-hint
+list on the block were written to GDS only up to the first, for reasons not found,
+though the same list with one more rppd had worked. Each rppd cell now carries its
+own EXTBlock hint, set in the shared device helper, and the input networks' GDS
+have one box on every resistor (KLayout listing of layer 111/0, if_input unchanged).

@@ -35,7 +35,6 @@ puts "layout: placing [expr {[llength $placement] / 5}] devices"
 foreach {name cell x y turn} $placement {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell $turn child 0 0
-    if {[dict exists $rppd $cell]} {extblock $cell $x $y $turn}
 }
 
 # Inputs on TopMetal1 into both top plates, the termination below on Metal2
@@ -81,7 +80,6 @@ tap -1.0 -72.0 -1.0 72.0
 tap 55.0 -72.0 55.0 72.0
 pin vss metal1 -1.25 -72.25 -0.75 -71.75
 
-property MASKHINTS_EXTBLOCK $extblock
 select top cell
 puts "layout: size [box width] x [box height] um"
 puts "layout: writing if_input.gds"

@@ -10,9 +10,9 @@ snap internal
 # The generators place a device by the lower-left corner of its paint. The
 # axis is x = 0: R1 and R2 mirror each other about it, and C1 is centred on it.
 set parts {
-    R1 rppd     -5.35  0.0  {w 2 l 6.7 guard 0 bar 0}
-    R2 rppd      3.35  0.0  {w 2 l 6.7 guard 0 bar 0}
-    C1 cap_cmim -2.35 -5.35 {w 3.5 l 3.5}
+    R1 rppd     -5.35  0.0  {w 2 l 9.0 guard 0 bar 0}
+    R2 rppd      3.35  0.0  {w 2 l 9.0 guard 0 bar 0}
+    C1 cap_cmim -2.225 -5.225 {w 3.25 l 3.25}
 }
 set hints {}
 foreach {name device x y parameters} $parts {
@@ -20,7 +20,7 @@ foreach {name device x y parameters} $parts {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$device $name {*}$parameters
     if {$device eq "rppd"} {
-        lappend hints [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 2.2}] [expr {$y + 7.74}]
+        lappend hints [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 2.2}] [expr {$y + 10.04}]
     }
 }
 
@@ -30,8 +30,8 @@ foreach {name device x y parameters} $parts {
 property MASKHINTS_EXTBLOCK $hints
 
 # Supply bar across the upper ends
-rect metal2 -5.28 7.185 5.28 8.0
-pin vdd metal2 -0.5 7.185 0.5 8.0
+rect metal2 -5.28 9.485 5.28 10.3
+pin vdd metal2 -0.5 9.485 0.5 10.3
 
 # Drop the lower ends to the capacitor row and stack them to Metal5
 foreach s {-1 1} {
@@ -44,7 +44,7 @@ foreach s {-1 1} {
 
 # Join outp to the top plate on TopMetal1
 rect via5 -4.95 -3.4 -3.75 -2.6
-rect metal6 -5.35 -3.82 -1.55 -2.18
+rect metal6 -5.35 -3.82 -1.2 -2.18
 
 # Join outn to the bottom plate on Metal5
 rect metal5 2.0 -3.8 3.35 -2.2
@@ -57,9 +57,9 @@ pin outn metal2 6.8 -1.5 7.3 -0.9
 
 # Tie the substrate around the block
 tap -6.6 -6.6 6.6 -6.6
-tap -6.6 9.0 6.6 9.0
-tap -6.6 -6.6 -6.6 9.0
-tap 6.6 -6.6 6.6 9.0
+tap -6.6 11.3 6.6 11.3
+tap -6.6 -6.6 -6.6 11.3
+tap 6.6 -6.6 6.6 11.3
 pin vss metal1 -0.5 -6.85 0.5 -6.35
 
 puts "layout: writing lc_load.gds"

@@ -9,25 +9,26 @@ proc stack {top x1 y1 x2 y2} {
 }
 
 # Make one device cell in the block being drawn and keep only its definition
+# Magic writes rppd without EXTBlock (111/0), so each rppd cell carries it as a
+# mask hint over its pSD, which reaches 0.18 um past the poly, whose heads reach
+# 0.43 um past the body. A hint list on the block itself lost every box but the
+# first once the block had only two rppd cells.
 proc device {name generator args} {
+    set before [cellname list children $::block]
     box values 0 0 0 0
     magic::gencell sg13g2::$generator $name {*}$args
-    set def [lindex [cellname list children $::block] 0]
+    foreach child [cellname list children $::block] {
+        if {$child ni $before} {set def $child}
+    }
     select cell $name
     delete
     cellname rename $def $name
-    if {$generator eq "rppd"} {dict set ::rppd $name [list [dict get $args w] [dict get $args l]]}
-}
-
-# Magic writes rppd without EXTBlock (111/0), so it is added as a mask hint
-# (read in um) over each rppd's pSD, which reaches 0.18 um past the poly,
-# whose heads reach 0.43 um past the body.
-set rppd {}
-set extblock {}
-proc extblock {cell x y turn} {
-    lassign [dict get $::rppd $cell] w l
-    set hx [expr {$w / 2.0 + 0.18}]
-    set hy [expr {$l / 2.0 + 0.61}]
-    if {$turn == 90} {lassign [list $hy $hx] hx hy}
-    lappend ::extblock [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    if {$generator eq "rppd"} {
+        set hx [expr {[dict get $args w] / 2.0 + 0.18}]
+        set hy [expr {[dict get $args l] / 2.0 + 0.61}]
+        load $name
+        box values -${hx}um -${hy}um ${hx}um ${hy}um
+        property MASKHINTS_EXTBLOCK [box values]
+        load $::block
+    }
 }

@@ -21,7 +21,7 @@ N 450 0 450 20 {lab=lob}
 N 450 0 650 0 {lab=lob}
 N 650 0 750 0 {lab=lob}
 N 650 -30 650 0 {lab=lob}
-N 650 -170 650 -90 {lab=lbd}
+N 650 -230 650 -90 {lab=vdd}
 N 650 -300 650 -230 {lab=vdd}
 C {iopin.sym} 650 -300 3 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 250 0 1 {name=p2 lab=vss}
@@ -36,11 +36,8 @@ C {sg13g2_pr/cap_cmim.sym} 200 -100 3 0 {name=C1 w=25.6e-6 l=25.6e-6 model=cap_c
 T {1 pF, 7 ohm at 21.6 GHz} 160 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 100 3 0 {name=C2 w=25.6e-6 l=25.6e-6 model=cap_cmim spiceprefix=X m=1}
 T {1 pF, 7 ohm at 21.6 GHz} 160 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 650 -200 0 0 {name=R2 w=1e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 650 -170 0 1 {name=l1 lab=lbd}
-T {with R2T about 0.71 kohm, so 107 uA sets delta to 0.076 V at 27 C} 670 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 650 -60 0 0 {name=R2T w=0.5e-6 l=30.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-T {rsil, whose resistance rises with heat, so delta is 0.060 V at fast_cold, where the quad Vce is largest, and 0.101 V at slow_hot, which keeps the quad out of saturation on +3 dBm LO peaks} 670 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 650 -60 0 0 {name=R2 w=0.5e-6 l=55.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {0.77 kohm of rsil, whose resistance rises with heat: delta is about 0.057 V at fast_cold, where the quad Vce is largest, and 0.121 V at slow_hot, which keeps the quad out of saturation on +3 dBm LO peaks behind the extracted buffer} 670 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 450 -50 2 0 {name=R3 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2 kohm, far above the base load at 21.6 GHz} 470 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 450 50 0 0 {name=R4 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
