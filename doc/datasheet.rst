@@ -92,17 +92,19 @@ quad's collector-emitter voltage must stay at most 1.6 V at the 1 dB point. It i
 largest fast and cold, with the highest LO level, load and IF drive. At the other
 edge, the OP1dB is least slow and hot with the lowest load and the highest LO level,
 where the quad saturates on the LO peaks. Do not drive the IF harder than -10 dBm
-available: at fast_cold the quad reaches 1.66 V at -8 dBm.
+available: at fast_cold the quad reaches 1.65 V at -8 dBm. The row reads the worse of
+the two sweep steps around the 1 dB point, which at fast_cold lies at -11.7 dBm in,
+so the -10 dBm step (1.594 V) sets the figure.
 
 =================================  ============  =========  ==========  =========================
 Edge                               Corner        Figure     Limit       Run
 =================================  ============  =========  ==========  =========================
-+3 dBm LO into 120 ohm, hl=1       fast_cold     1.592 V    1.6 V       quad_vce_window
-+3 dBm LO into 120 ohm, hl=0       fast_cold     1.573 V    1.6 V       quad_vce_window
-+3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.85 dBm  -6 dBm      op1db_mismatch_lo_high
--3 dBm LO, 100 ohm, hl=1           slow_hot      -4.17 dBm  -6 dBm      compression bench
--3 dBm LO, gain at -24 dBm, hl=1   slow_hot      +0.64 dB   0 dB        compression bench
--3 dBm LO, gain at -24 dBm, hl=0   slow_hot      -1.93 dB   -3 dB       compression bench
++3 dBm LO into 120 ohm, hl=1       fast_cold     1.595 V    1.6 V       quad_vce_window
++3 dBm LO into 120 ohm, hl=0       fast_cold     1.502 V    1.6 V       quad_vce_window
++3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.94 dBm  -6 dBm      op1db_mismatch_lo_high
+-3 dBm LO, 100 ohm, hl=1           slow_hot      -4.44 dBm  -6 dBm      compression bench
+-3 dBm LO, gain at -24 dBm, hl=1   slow_hot      +0.74 dB   0 dB        compression bench
+-3 dBm LO, gain at -24 dBm, hl=0   slow_hot      -1.80 dB   -3 dB       compression bench
 =================================  ============  =========  ==========  =========================
 
 Performance
@@ -111,13 +113,13 @@ Performance
 Every figure below is the worst over the five corners of the sign-off (typical, and
 slow_cold, fast_hot, slow_hot and fast_cold as in the table of corners), with the
 corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on commit
-c63150e, from ``signoff run signoff/prolinea.toml``. The source column says what was
+8cb19bb, from ``signoff run signoff/prolinea.toml``. The source column says what was
 simulated. The whole-circuit benches integrate trapezoidally at a relative tolerance
-of 1e-4, which reads the gain 0.16 dB higher and the quad's Vce 7 mV higher than
-the gear integration of the release before (design notes).
-"Extracted" means the drawn mixer_core from its layout with every other block from
-its schematic. "Model" means the Python model, fitted at each corner to block runs
-of the same CI run.
+of 1e-4 (the enable runs at 1e-3, read against a reference run of their own).
+"Extracted" means the drawn signal path from its layouts (mixer_core, ef_buffer,
+lc_load, lo_input and if_input, with capacitance extracted) and the bias generator
+and control logic from their schematics. "Model" means the Python model, fitted at
+each corner to block runs of the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -130,62 +132,62 @@ of the same CI run.
      - Source
    * - Conversion gain, -20 dBm IF, high-linearity
      - at least 0 dB
-     - +1.45 dB
+     - +1.65 dB
      - slow_hot
      - extracted
    * - Conversion gain, -20 dBm IF, low-power
      - at least -3 dB
-     - -1.56 dB
+     - -1.24 dB
      - slow_hot
      - extracted
    * - Output P1dB, high-linearity
      - at least -6 dBm
-     - -4.72 dBm
+     - -4.88 dBm
      - slow_hot
      - extracted
    * - Output P1dB, 5 mismatch samples, high-linearity
      - at least -6 dBm
-     - -3.92 dBm
+     - -3.93 dBm
      - slow_cold
      - extracted
    * - Quad Vce at the 1 dB point
      - at most 1.6 V
-     - 1.561 V
+     - 1.491 V
      - fast_cold
      - extracted
    * - OIP3, two tones 10 MHz apart, high-linearity (stretch)
      - at least +8 dBm
-     - +6.16 dBm, missed
+     - +6.02 dBm, missed
      - slow_hot
      - model
    * - Supply power, high-linearity
      - at most 30 mW
-     - 28.53 mW
+     - 28.55 mW
      - typical
      - extracted
    * - Supply power, low-power
      - at most 15 mW
-     - 14.83 mW
+     - 14.85 mW
      - typical
      - extracted
    * - Enable edge to RF within 1 dB
      - at most 100 ns
-     - 38.3 ns
+     - 38.8 ns
      - slow_hot, low-power
      - extracted
    * - Power-down supply current
      - at most 10 uA
-     - 3.95 uA
+     - 4.12 uA
      - fast_hot
      - extracted
    * - LO leakage at the RF port, 0 dBm LO, 10 mismatch samples
      - at most -20 dBm
-     - -28.2 dBm
+     - -25.7 dBm
      - typical
      - extracted
    * - Least real admittance at the tank nodes, 1 to 100 GHz
      - at least 0 mS
-     - 0.454 mS
+     - 0.511 mS
      - fast_cold, low-power
      - extracted
    * - Bias start-up, supply ramp and en edge
@@ -195,7 +197,7 @@ of the same CI run.
      - schematic
    * - Model against transistors, conversion gain
      - within 1 dB
-     - 0.34 dB
+     - 0.45 dB
      - slow_hot, low-power
      - model and extracted
    * - Control logic bench and unknown-input test
@@ -212,10 +214,10 @@ of the same CI run.
 The gain, OP1dB and Vce rows hold in the high-linearity range at every corner, the
 gain, enable, leakage and conductance rows in both ranges. Supply power is set at the
 typical corner and power-down current at fast_hot. At the typical corner in the
-high-linearity range the gain is +6.78 dB, the lower sideband is 7.7 dB below the
-upper one at the output, and the OP1dB is -2.2 dBm. The low-power range has no
-compression row, and its OP1dB is -7.9 dBm at typical and -11.2 dBm at slow_hot
-(compression bench, extracted core, ``make compression-plot``).
+high-linearity range the gain is +7.29 dB, the lower sideband is 8.1 dB below the
+upper one at the output, and the OP1dB is -2.5 dBm. The low-power range has no
+compression row, and its OP1dB is -8.5 dBm at typical and -11.4 dBm at slow_hot
+(compression bench, extracted signal path, ``make compression-plot``).
 
 Corners
 -------
@@ -237,16 +239,17 @@ Compression and spectrum
 
 Output power and conversion gain against the available IF power, at typical and at
 slow_hot, the corner of least gain, in both ranges (compression bench, extracted
-core, ``make compression-plot`` on the tree of the CI run).
+signal path, ``make compression-plot`` on the tree of the CI run).
 A circle marks each 1 dB point. The sweep jumps from its reference step at -24 dBm
-to -16 dBm. The low-power range has no compression row, and its OP1dB is -7.9 dBm
-at typical and -11.2 dBm at slow_hot.
+to -16 dBm. The low-power range has no compression row, and its OP1dB is -8.5 dBm
+at typical and -11.4 dBm at slow_hot.
 
 .. image:: img/upconv_spectrum.png
 
 Output spectrum for a -20 dBm IF tone at the typical corner in the high-linearity
-range (upconv bench, extracted core, ``make upconv``). The upper sideband is at
--13.2 dBm, the lower sideband at -20.9 dBm and the LO at -49.9 dBm.
+range (upconv bench, extracted signal path, ``make upconv`` on the tree of the CI
+run). The upper sideband is at -12.7 dBm, the lower sideband at -20.8 dBm and the LO
+at -49.3 dBm.
 
 Gain against temperature
 ------------------------
@@ -254,23 +257,23 @@ Gain against temperature
 .. image:: img/gain_temp.png
 
 Conversion gain for a -20 dBm IF tone at the typical process and 1.5 V from -40 to
-105 C in both ranges (upconv bench, extracted core, ``make gain-temp-plot`` on the
-tree of this release). The bias currents are flat with temperature, so the gain
+105 C in both ranges (upconv bench, extracted signal path, ``make gain-temp-plot``
+on the tree of the CI run). The bias currents are flat with temperature, so the gain
 follows the pairs' mobility and falls about 0.03 dB/K.
 
 ===========  ================  ==========  ==============  ==============
 Temperature  High-linearity    Low-power   Power, hl=1     Power, hl=0
 ===========  ================  ==========  ==============  ==============
--40 C        +8.51 dB          +4.29 dB    28.14 mW        14.57 mW
-0 C          +7.53 dB          +3.64 dB    28.37 mW        14.73 mW
-27 C         +6.78 dB          +3.14 dB    28.53 mW        14.83 mW
-65 C         +5.66 dB          +2.35 dB    28.73 mW        14.98 mW
-105 C        +4.37 dB          +1.40 dB    28.93 mW        15.13 mW
+-40 C        +9.12 dB          +4.89 dB    28.16 mW        14.59 mW
+0 C          +8.07 dB          +4.20 dB    28.40 mW        14.75 mW
+27 C         +7.29 dB          +3.66 dB    28.55 mW        14.85 mW
+65 C         +6.10 dB          +2.82 dB    28.75 mW        15.00 mW
+105 C        +4.74 dB          +1.82 dB    28.96 mW        15.15 mW
 ===========  ================  ==========  ==============  ==============
 
 If your transmit chain needs a flat output power, plan a gain trim or power control
 of about 4 dB over temperature. The supply power rises with heat. The specification
-sets it at 27 C, and at 105 C the low-power range draws 15.13 mW.
+sets it at 27 C, and at 105 C the low-power range draws 15.15 mW.
 
 Wiring resistance
 -----------------
@@ -281,7 +284,8 @@ high-linearity gain at slow_hot against +1.31 dB from capacitance alone (the des
 review of the release candidate, ``parasitics = "rc"`` in the core's configuration).
 Take the worst-corner gain as about 0.4 dB lower than the table gives, as an
 estimate of the wiring's resistance. The figure was not run again on this tree, nor
-with trapezoidal integration.
+with trapezoidal integration, and it covers the core's wiring only, not that of the
+other drawn blocks.
 
 Derivative-superposition null
 -----------------------------
@@ -312,32 +316,32 @@ stage. The model bench (``make model``) also runs the whole circuit once for a
 
 The model's figures at each corner follow, for a -20 dBm IF tone, in the
 high-linearity range and then the low-power range (model bench, the same CI run).
-The whole-circuit gain is the model bench's own run with the extracted core. The
+The whole-circuit gain is the model bench's own run with the extracted signal path. The
 noise at RF and the noise figure (NF) are estimates.
 
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +6.83        +6.78                0.04   +8.01   -2.5    -155.7       11.5
-slow_cold   +6.18        +5.98                0.20   +6.71   -3.8    -157.6       10.2
-fast_hot    +6.47        +6.52                0.05   +8.97   -1.6    -154.4       13.1
-slow_hot    +1.63        +1.45                0.18   +6.16   -4.4    -158.2       14.1
-fast_cold   +9.76        +9.85                0.09   +9.37   -1.2    -155.1       9.1
+typical     +7.32        +7.29                0.03   +7.77   -2.8    -155.1       11.5
+slow_cold   +6.54        +6.37                0.17   +6.79   -3.8    -157.2       10.3
+fast_hot    +7.23        +7.30                0.07   +8.56   -2.0    -153.6       13.2
+slow_hot    +1.80        +1.65                0.15   +6.02   -4.6    -157.9       14.3
+fast_cold   +10.79       +10.79               0.00   +9.15   -1.4    -154.0       9.2
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +3.25        +3.14                0.12   +2.23   -8.3    -159.0       11.7
-slow_cold   +1.87        +1.81                0.06   +1.72   -8.8    -161.7       10.4
-fast_hot    +3.66        +3.51                0.14   +3.25   -7.3    -157.0       13.3
-slow_hot    -1.22        -1.56                0.34   -0.30   -10.9   -160.8       14.3
-fast_cold   +5.64        +5.65                0.00   +3.54   -7.0    -159.1       9.3
+typical     +3.88        +3.66                0.22   +2.13   -8.4    -158.3       11.8
+slow_cold   +2.57        +2.34                0.23   +0.91   -9.6    -160.9       10.5
+fast_hot    +4.42        +4.22                0.20   +3.11   -7.5    -156.1       13.4
+slow_hot    -0.79        -1.24                0.45   -0.30   -10.9   -160.3       14.5
+fast_cold   +6.67        +6.48                0.19   +3.49   -7.1    -157.9       9.4
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
-The model's LO feedthrough of the balanced circuit is -48.7 dBm at worst
+The model's LO feedthrough of the balanced circuit is -47.4 dBm at worst
 (slow_cold, high-linearity).
 
 The OIP3 takes the third-order products of the drain current from the two-tone run
@@ -353,7 +357,7 @@ Layout
 
 .. image:: img/mixer_core_layout.png
 
-mixer_core is 44.5 by 36 um. The primary and secondary pairs are rows of
+mixer_core is 45.6 by 35.7 um. The primary and secondary pairs are rows of
 single-finger units interdigitated in common centroid with dummies at both ends,
 and the quad is two by two in common centroid. Its LO and collector wiring is
 point-symmetric about the quad's centre, so each collector net couples to both LO
@@ -369,24 +373,25 @@ factor of 12, and the bias generator and control logic are not drawn.
 ========== ================  =================================================
 Block      Size              Matching
 ========== ================  =================================================
-ef_buffer  54.6 by 35.8 um   followers and dampers mirror-symmetric; two rows of
-                             two-finger units, the sinks crossed by quadrant, a
-                             diode unit at the centre of each row beside the
-                             series device, a dummy at each end of each row
-lc_load    14.6 by 16.2 um   resistors mirror-symmetric, capacitor on the axis
-lo_input   47.1 by 60.6 um   mirror-symmetric, lop and lon alike
+ef_buffer  31.6 by 39.6 um   followers and dampers mirror-symmetric; two rows of
+                             4 um fingers, each sink quadrant a run of 15, the
+                             sinks crossed by quadrant, a diode finger at the
+                             centre of each row, a dummy at each end of each row
+lc_load    14.6 by 18.5 um   resistors mirror-symmetric, capacitor on the axis
+lo_input   72.1 by 60.6 um   mirror-symmetric, lop and lon alike
 if_input   56.6 by 144.6 um  mirror-symmetric, both halves of each gate pair
                              alike
 ========== ================  =================================================
 
-The performance table still simulates these four blocks from their schematics.
-With all four extracted, the gain at slow_hot falls to -0.13 dB in high-linearity
-and -3.45 dB in low-power (upconv, signoff sim on this tree), mostly through the
-followers' base capacitance and the load's wiring, which tune the tank lower. Half
-coils of 0.41 nH in place of 0.45 nH bring it to +1.69 and -1.28 dB. The buffer's
-sink array keeps each sink's drain bus to its own quadrant, so rf_p and rf_n carry
-10.5 fF of wiring each and 0.56 fF between them (a first layout in one row of 130
-fingers carried 74 and 63 fF and 27 fF between them, and cost 2.7 dB).
+The performance table simulates all five blocks extracted. Their wiring tunes the
+tank lower than the schematics did, so the tank's cross capacitor is 2.5 fF smaller
+(3.25 um square) and its damping resistors are 1.2 kohm, and the LO-base offset
+(delta) comes from one rsil strip, 0.057 V at fast_cold and 0.121 V at slow_hot, to
+keep the quad out of saturation on +3 dBm LO peaks behind the extracted buffer. The
+buffer's sinks are drawn in 4 um fingers, each sink quadrant a run of 15, so the
+extracted buffer has 68 transistors and rf_p and rf_n carry 5.3 fF of wiring each
+and 0.52 fF between them. The wires between blocks (the LO and collector routes, the
+RF and bias lines) stay estimates in the top until a top-level layout exists.
 
 .. image:: img/ef_buffer_layout.png
 
@@ -402,23 +407,21 @@ Open items
 These items are not met or not built, and stand in signoff/pending or are stated
 here plainly.
 
-- The whole signal path is not yet signed off extracted: the drawn buffer and load
-  lower the gain at slow_hot, as the Layout section gives.
-
-- The null misses at fast MOS, 105 C and wcs passives: 0.384 and 0.309 at 1.43 V
-  in the two ranges and 0.316 at 1.50 V in high-linearity (``make ds-null-supply``,
-  doc/crossings.rst). There the secondary pair's gm3 cannot reach the primary's at
+- The null misses at fast MOS, 105 C and wcs passives: 0.431 and 0.367 at 1.43 V
+  in the two ranges and 0.366 and 0.303 at 1.50 V (signoff/crossings.toml in the
+  same CI run). The 20 mV more delta at slow_hot that holds the OP1dB with +3 dBm LO
+  behind the extracted buffer raised them from 0.384, 0.309 and 0.316. There the secondary pair's gm3 cannot reach the primary's at
   any gate bias, and a larger secondary pair needs the core redrawn. The project's
   null row holds at the five corners and at the slow cold and fast cold crossings.
 - The gain at slow_hot with the wiring's resistance extracted is an estimate, about
   0.4 dB below the table (Wiring resistance above).
-- The stretch row oip3_hl is missed at slow_hot (+6.16 dBm) and slow_cold
-  (+6.71 dBm) and met at the other three corners. It gates nothing.
+- The stretch row oip3_hl is missed at slow_hot (+6.02 dBm), slow_cold
+  (+6.79 dBm) and typical (+7.77 dBm) and met at the other two corners. It gates nothing.
 - The noise figures are estimates from the transconductance stage alone.
 - The low-power range has no compression row.
-- The worst LO leakage sample of ten is 8.2 dB inside the limit. A 100-sample
+- The worst LO leakage sample of ten is 5.7 dB inside the limit. A 100-sample
   sweep (``make mismatch``) was last run before the secondary gate was pulled
   toward a MOS diode, and its worst sample was then 3.7 dB inside.
 - The crossing tables in doc/crossings.rst were run before the secondary gate
-  changes. Only the rows kept in signoff/crossings.toml and the supply table were
-  run after them.
+  changes, and the supply table before the signal path was extracted. Only the rows
+  kept in signoff/crossings.toml were run on this tree.

@@ -589,3 +589,16 @@ list on the block were written to GDS only up to the first, for reasons not foun
 though the same list with one more rppd had worked. Each rppd cell now carries its
 own EXTBlock hint, set in the shared device helper, and the input networks' GDS
 have one box on every resistor (KLayout listing of layer 111/0, if_input unchanged).
+
+CI over 30 minutes with the signal path extracted
+-------------------------------------------------
+
+The clean-clone CI run of commit 8cb19bb passed but took 30 min 57 s, against the
+30 minutes allowed with the whole signal path extracted. signoff/prolinea.toml
+alone on the same tree took 25 min 11 s with a longest run of 362 s, and inside CI
+1806 s with a longest run of 454 s, because eight runs at once each take about 1.7
+times as long. Its spec runs spent 173 minutes of one core, 77 of them in the
+compression runs. The project's rows were moved to a file included ahead of the
+locked limits, so that their twelve mismatch compression runs would start early,
+but signoff still ran the locked rows first and those runs formed the tail. The
+next cut is in the compression bench's steps.
