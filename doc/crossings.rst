@@ -96,56 +96,57 @@ Null over the supply range
 --------------------------
 
 The null depends on the supply, because the primary pair's Vds follows it. The
-table below is one run of ``make ds-null-supply`` on the tree of this release, after
-more of delta was taken from rsil,
-the ds_null bench with the extracted core at 1.43, 1.50 and 1.58 V, at both
-temperature ends, both MOS corners and both passive and HBT corners, in both
-ranges. Before the secondary gate followed the supply, the same run gave 0.340 and
-0.356 at ff, 1.43 V, -40 C in high-linearity with bcs and with wcs passives, and
-three of the 48 figures lay above 0.3.
+table below is one run of ``make ds-null-supply`` on commit 9caba3c, with the whole
+signal path extracted and delta taken from one rsil strip: the ds_null bench at
+1.43, 1.50 and 1.58 V, at both temperature ends, both MOS corners and both passive
+and HBT corners, in both ranges. Before the secondary gate followed the supply, the
+same run gave 0.340 and 0.356 at ff, 1.43 V, -40 C in high-linearity with bcs and
+with wcs passives, and three of the 48 figures lay above 0.3.
 
 ================  ===  ======  ===========  =============  ==========  ==========
 Corner            MOS  vdd     Temperature  res, cap, hbt  Null, hl=1  Null, hl=0
 ================  ===  ======  ===========  =============  ==========  ==========
-ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.213       0.182
-ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.020       0.063
-ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.202       0.199
-ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.003       0.044
-ss_high_cold_bcs  ss   1.58 V  -40 C        bcs            0.186       0.188
-ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.053       0.009
-ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.125       0.184
-ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.246       0.215
-ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.144       0.219
-ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.229       0.165
-ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.144       0.213
-ss_high_hot_wcs   ss   1.58 V  105 C        wcs            0.236       0.101
-ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.169       0.149
-ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.204       0.164
-ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.136       0.133
-ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.139       0.108
-ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.140       0.169
-ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.079       0.071
-ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.162       0.070
-ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.384 fail  0.309 fail
-ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.108       0.034
-ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.316 fail  0.245
-ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.099       0.064
-ff_high_hot_wcs   ff   1.58 V  105 C        wcs            0.251       0.198
+ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.216       0.186
+ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.000       0.076
+ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.203       0.201
+ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.010       0.053
+ss_high_cold_bcs  ss   1.58 V  -40 C        bcs            0.187       0.190
+ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.059       0.015
+ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.124       0.182
+ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.291       0.256
+ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.143       0.218
+ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.267       0.200
+ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.143       0.213
+ss_high_hot_wcs   ss   1.58 V  105 C        wcs            0.263       0.132
+ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.162       0.140
+ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.227       0.193
+ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.130       0.127
+ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.162       0.135
+ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.135       0.165
+ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.102       0.096
+ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.164       0.072
+ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.431 fail  0.367 fail
+ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.110       0.036
+ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.366 fail  0.303 fail
+ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.101       0.065
+ff_high_hot_wcs   ff   1.58 V  105 C        wcs            0.301 fail  0.254
 ================  ===  ======  ===========  =============  ==========  ==========
 
-Three cases miss, all at fast MOS and 105 C with wcs passives and HBT: 0.384 and
-0.309 at 1.43 V in the two ranges, and 0.316 at 1.50 V in high-linearity. There the
-primary pair has the least Vds of any case, and the secondary pair's gm3 cannot
-reach the primary's. At 1.43 V its gm3 peaks at 9.4 mS/V^2 against the primary's
-13.9, so a sweep of the secondary gate offset from -40 to +40 mV gave at best 0.299
-before delta was raised hot (ds_null with a DC offset on the secondary gate,
-extracted core). The 12 mV more delta at 105 C that holds the OP1dB with +3 dBm LO
-takes that much more Vds from the primary, and moved the case from 0.352 to 0.384.
-A larger secondary pair would mend it, which needs the core redrawn, so the case
-stays open as a finding in the design review, and as two rows of the crossings
-configuration that signoff/pending lists. The fast cold cases at 1.43 V are rows in
-the crossings configuration in both ranges, with five fixed-seed mismatch samples at
-bcs, which give at most 0.250.
+Five figures miss, all at fast MOS and 105 C with wcs passives and HBT: 0.431 and
+0.367 at 1.43 V in the two ranges, 0.366 and 0.303 at 1.50 V, and 0.301 at 1.58 V in
+high-linearity. There the primary pair has the least Vds of any case, and the
+secondary pair's gm3 cannot reach the primary's. At 1.43 V its gm3 peaks at
+9.4 mS/V^2 against the primary's 13.9, so a sweep of the secondary gate offset from
+-40 to +40 mV gave at best 0.299 before delta was raised hot (ds_null with a DC
+offset on the secondary gate, extracted core). Each step of delta at 105 C takes as
+much Vds from the primary. The 12 mV more that held the OP1dB with +3 dBm LO moved
+the 1.43 V case from 0.352 to 0.384, and the 20 mV more that holds it behind the
+extracted buffer to 0.431, and took the 1.58 V case from 0.251 to 0.301. A larger
+secondary pair would mend it, which needs the core redrawn, so the case stays open as
+a finding in the design review, as two rows of the crossings configuration that
+signoff/pending lists, and as a pending item for the 1.58 V case, which has no row.
+The fast cold cases at 1.43 V are rows in the crossings configuration in both ranges,
+with five fixed-seed mismatch samples at bcs.
 
 Mismatch sweeps
 ---------------

@@ -299,7 +299,7 @@ slow_cold, typical and fast_hot, high-linearity, extracted core,
 point. The project holds gm3 of both pairs together to at most 0.3 of the primary's
 alone at every corner in both ranges, and at the slow cold and fast cold crossings
 of process and temperature from 1.43 to 1.58 V. It misses at fast MOS, 105 C and wcs
-passives below 1.58 V (Open items).
+passives (Open items).
 
 Model
 -----
@@ -410,7 +410,9 @@ here plainly.
 - The null misses at fast MOS, 105 C and wcs passives: 0.431 and 0.367 at 1.43 V
   in the two ranges and 0.366 and 0.303 at 1.50 V (signoff/crossings.toml in the
   same CI run). The 20 mV more delta at slow_hot that holds the OP1dB with +3 dBm LO
-  behind the extracted buffer raised them from 0.384, 0.309 and 0.316. There the secondary pair's gm3 cannot reach the primary's at
+  behind the extracted buffer raised them from 0.384, 0.309 and 0.316, and at 1.58 V
+  the high-linearity figure from 0.251 to 0.301 (``make ds-null-supply``,
+  doc/crossings.rst). There the secondary pair's gm3 cannot reach the primary's at
   any gate bias, and a larger secondary pair needs the core redrawn. The project's
   null row holds at the five corners and at the slow cold and fast cold crossings.
 - The gain at slow_hot with the wiring's resistance extracted is an estimate, about

@@ -191,9 +191,10 @@ A finding whose test is not built yet names the pending entry that holds it open
      - The secondary gate is fed from vdd through RV2V, so it follows the supply by
        0.17 V a volt (bias generator at typical, 1.43 and 1.58 V, schematic), with
        a stronger pull toward the MOS diode and a larger high-linearity step. At
-       fast MOS, 105 C and wcs passives the null stays open: 0.384 at 1.43 V,
-       where no secondary gate held it, and 0.316 at 1.50 V (``make
-       ds-null-supply``, extracted core). It needs a larger secondary pair.
+       fast MOS, 105 C and wcs passives the null stays open: 0.431 at 1.43 V,
+       where no secondary gate held it, 0.366 at 1.50 V and 0.301 at 1.58 V
+       (``make ds-null-supply``, extracted signal path, after delta was raised
+       20 mV hot for the window's OP1dB). It needs a larger secondary pair.
      - Rows ds_null_ratio_ff_low_cold_bcs (five fixed-seed samples) and
        ds_null_ratio_ff_low_cold_wcs in the crossings configuration; the supply
        table from ``make ds-null-supply``; rows secondary_current_* for the

@@ -71,7 +71,7 @@ The mixer is specified inside an operating window: LO from -3 to +3 dBm, a diffe
 
 The core is 45.6 by 35.7 um. The primary and secondary pairs are rows of single-finger units interdigitated in common centroid with dummies at both ends, and the quad is two by two with the outp devices Q1 and Q4 on one diagonal. Its LO and collector wiring is point-symmetric about the quad's centre, so each collector net couples to both LO nets alike (0.261 fF to outp and 0.316 fF to outn from each, `signoff extract`).
 
-The derivative-superposition null holds in both ranges at the five corners and at the slow cold and fast cold crossings, from 1.43 to 1.58 V. The secondary gate is an npn13G2 Vbe less an I·R drop with a PTAT share, pulled about half way toward a low-density NMOS diode so that it follows the MOS corner, and fed from the supply through RV2V so that it follows the primary pair's Vds (doc/design_notes.rst). The null misses at fast MOS, 105 C and wcs passives below 1.58 V, where the secondary pair cannot reach the primary's gm3 at any gate bias (doc/crossings.rst).
+The derivative-superposition null holds in both ranges at the five corners and at the slow cold and fast cold crossings, from 1.43 to 1.58 V. The secondary gate is an npn13G2 Vbe less an I·R drop with a PTAT share, pulled about half way toward a low-density NMOS diode so that it follows the MOS corner, and fed from the supply through RV2V so that it follows the primary pair's Vds (doc/design_notes.rst). The null misses at fast MOS, 105 C and wcs passives at every supply (0.301 in high-linearity at 1.58 V, 0.431 at 1.43 V), where the secondary pair cannot reach the primary's gm3 at any gate bias (doc/crossings.rst).
 
 ## Drawn blocks
 
