@@ -11,7 +11,8 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
 # Files that every simulation reads: leaf netlists, the Python environment and the drawn blocks
-SIM_INPUTS := $(NETLISTS) $(VENV)/done $(patsubst %,build/layout/%.gds,mixer_core ef_buffer lc_load lo_input if_input)
+BLOCKS := mixer_core ef_buffer lc_load lo_input if_input
+SIM_INPUTS := $(NETLISTS) $(VENV)/done $(BLOCKS:%=build/layout/%.gds)
 
 comma := ,
 empty :=
@@ -145,7 +146,6 @@ clean:
 # Draw the core
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS := mixer_core ef_buffer lc_load lo_input if_input
 layout: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=doc/img/%_layout.png)
 
 # Make the three- and four-emitter npn13G2 from the kit's PCell

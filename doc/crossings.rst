@@ -96,7 +96,7 @@ Null over the supply range
 --------------------------
 
 The null depends on the supply, because the primary pair's Vds follows it. The
-table below is one run of ``make ds-null-supply`` on commit 9caba3c, with the whole
+table below is one run of ``make ds-null-supply`` on the tree of commit 8cb19bb, with the whole
 signal path extracted and delta taken from one rsil strip: the ds_null bench at
 1.43, 1.50 and 1.58 V, at both temperature ends, both MOS corners and both passive
 and HBT corners, in both ranges. Before the secondary gate followed the supply, the

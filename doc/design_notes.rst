@@ -595,10 +595,32 @@ CI over 30 minutes with the signal path extracted
 
 The clean-clone CI run of commit 8cb19bb passed but took 30 min 57 s, against the
 30 minutes allowed with the whole signal path extracted. signoff/prolinea.toml
-alone on the same tree took 25 min 11 s with a longest run of 362 s, and inside CI
+alone on the tree that became commit dc7bea9 took 25 min 11 s with a longest run
+of 362 s, and inside CI
 1806 s with a longest run of 454 s, because eight runs at once each take about 1.7
 times as long. Its spec runs spent 173 minutes of one core, 77 of them in the
 compression runs. The project's rows were moved to a file included ahead of the
 locked limits, so that their twelve mismatch compression runs would start early,
-but signoff still ran the locked rows first and those runs formed the tail. The
-next cut is in the compression bench's steps.
+but signoff still ran the locked rows first and those runs formed the tail, so the
+rows went back into prolinea.toml. The next cut is in the compression bench's
+steps.
+
+Load's capacitor joint after the plate shrank
+---------------------------------------------
+
+The first drawing of the 3.25 um cross capacitor kept the TopMetal1 strip that
+joined outp to the old plate. It now ended 0.075 um inside the new plate, which left a
+TopMetal1 notch (TM1.b) and no joint. LVS found the top plate on a net of its own,
+and the resonance row read 28 GHz with no capacitor. The strip now runs 0.43 um
+into the plate, and the block is clean in DRC and matched in LVS.
+
+Tank fault with the load extracted
+----------------------------------
+
+Once lc_load entered prolinea.toml extracted, the planted fault
+tank_capacitor_doubled would no longer have reached the simulation, because its
+patch changed only the schematic. The patch now doubles C1 in both the drawing and
+the schematic, and the fault's build draws the load again. In the run of
+signoff/prolinea.toml after the change it reads -6.23 dB at slow_hot. ef_buffer and
+lc_load still set their EXTBlock hints as a list on the block, which writes every
+box today (LVS of both blocks in CI), though the same form lost boxes in lo_input.

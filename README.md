@@ -95,7 +95,7 @@ The figures come from `signoff run` of each configuration in the clean-clone CI 
 
 ![if_input layout, from make layout](doc/img/if_input_layout.png)
 
-CI took 30 min 57 s on 8 cores in the clean-clone run of commit 8cb19bb (`bash .ci/run` with an empty HOME, 10 passed, 0 failed), which misses both the 25 minutes that the release aimed at and the 30 minutes allowed with the signal path extracted (signoff/pending). `signoff run signoff/prolinea.toml` took 1806 s (1720 s of rows and 85 s of planted faults), and the other configurations ran beside it (crossings.toml 103 s, mixer_core.toml 78 s, ef_buffer.toml 56 s, lc_load.toml 47 s, if_input.toml 44 s, lo_input.toml 42 s). By the file times of their run folders the spec runs spent 173 minutes of one core, of which the compression runs took 77 and the enable runs 60, besides the model bench's. The longest single run is an enable run, 454 s at fast_cold in high-linearity, under the 8 minutes aimed at; the power-down run at fast_hot took 413 s. The release before (commit c63150e, only the core extracted) took 21 min 46 s with its longest run at 551 s. This tree cuts the enable runs to about 0.6 of their time points (reltol 1e-3 against a reference run of their own, same settle times) and the power-down run to a third (100 ps steps once its sources stop), and the buffer's sinks in 4 um fingers halve the transistors that the extracted buffer brings into every whole-circuit run (68 in place of 130). The four extracted blocks still make each whole-circuit time point costlier, and with eight runs at once every run takes about 1.7 times as long as alone (a signoff run of prolinea.toml alone on the same tree took 25 min 11 s, its longest run 362 s).
+CI took 30 min 57 s on 8 cores in the clean-clone run of commit 8cb19bb (`bash .ci/run` with an empty HOME, 10 passed, 0 failed), which misses both the 25 minutes that the release aimed at and the 30 minutes allowed with the signal path extracted (signoff/pending). `signoff run signoff/prolinea.toml` took 1806 s (1720 s of rows and 85 s of planted faults), and the other configurations ran beside it (crossings.toml 103 s, mixer_core.toml 78 s, ef_buffer.toml 56 s, lc_load.toml 47 s, if_input.toml 44 s, lo_input.toml 42 s). By the file times of their run folders the spec runs spent 173 minutes of one core, of which the compression runs took 77 and the enable runs 60, besides the model bench's. The longest single run is an enable run, 454 s at fast_cold in high-linearity, under the 8 minutes aimed at; the power-down run at fast_hot took 413 s. The release before (commit c63150e, only the core extracted) took 21 min 46 s with its longest run at 551 s. This tree cuts the enable runs to about 0.6 of their time points (reltol 1e-3 against a reference run of their own, same settle times) and the power-down run to a third (100 ps steps once its sources stop), and the buffer's sinks in 4 um fingers halve the transistors that the extracted buffer brings into every whole-circuit run (68 in place of 130). The four extracted blocks still make each whole-circuit time point costlier, and with eight runs at once every run takes about 1.7 times as long as alone (a signoff run of prolinea.toml alone, on the tree that became commit dc7bea9, took 25 min 11 s, its longest run 362 s).
 
 ## Commands
 
