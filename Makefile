@@ -18,7 +18,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all netlist python test upconv model ds-null-plot compression-plot gain-temp-plot ds-null-supply crossings mismatch layout centroid clean
+.PHONY: all netlist python test upconv model ds-null-plot compression-plot gain-temp-plot ds-null-supply ds-benefit crossings mismatch layout centroid clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -123,6 +123,10 @@ ds-null-supply: $(SIM_INPUTS)
 	  --samples 0 -j 3 --out build/ds_null_supply
 	$(VENV)/bin/python scripts/ds_null_table.py crossings/supply.toml build/ds_null_supply \
 	  --out build/ds_null_supply/table.rst
+
+# Run the port's figures with the secondary gate grounded in a copy, outside CI
+ds-benefit: $(SIM_INPUTS)
+	bash scripts/ds_benefit
 
 # Run each row's bench once at the crossing corners, outside CI
 # SCHEMATIC=1 simulates the core's schematic in place of its layout.

@@ -6,7 +6,6 @@ from .waveform import RecordError
 
 # Every tone of the mixer is a multiple of 2.4 GHz, so 416.67 ps holds whole periods
 BASE_HZ = 2.4e9
-WINDOW_S = 1.0 / BASE_HZ
 POINTS_PER_WINDOW = 400
 
 
@@ -21,14 +20,14 @@ def resampler(time, signal):
     return CubicSpline(time[keep], signal[keep])
 
 
-def window(time, signal, stop, periods):
-    """Resample signal uniformly over the last `periods` base periods before `stop`."""
-    start = stop - periods * WINDOW_S
+def window(time, signal, stop, periods, base_hz=BASE_HZ):
+    """Resample signal uniformly over the last `periods` periods of base_hz before `stop`."""
+    start = stop - periods / base_hz
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
         raise RecordError(
             f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the record "
             f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
-    count = periods * POINTS_PER_WINDOW
+    count = int(round(periods * POINTS_PER_WINDOW * BASE_HZ / base_hz))
     grid = start + np.arange(count) * (stop - start) / count
     return grid, resampler(time, signal)(grid)
 
@@ -40,12 +39,12 @@ def tone(samples, harmonic):
     return 2.0 * abs(np.dot(samples, phase)) / count
 
 
-def tone_at(time, signal, frequency, stop, periods):
+def tone_at(time, signal, frequency, stop, periods, base_hz=BASE_HZ):
     """Peak amplitude of `frequency` over a coherent window ending at `stop`."""
-    harmonic = frequency / BASE_HZ * periods
+    harmonic = frequency / base_hz * periods
     if abs(harmonic - round(harmonic)) > 1e-6:
         raise RecordError(f"{frequency / 1e9:g} GHz is not coherent with the window")
-    _, samples = window(time, signal, stop, periods)
+    _, samples = window(time, signal, stop, periods, base_hz)
     return tone(samples, int(round(harmonic)))
 
 
