@@ -58,6 +58,23 @@ def quad_vce(record, stop, periods):
     return worst
 
 
+def tank_peak(record, periods=4):
+    """Peak differential tank voltage at the RF tone, read across the common-emitter quad."""
+    time = column(record, "time")
+    tank = column(record, "vce1") - column(record, "vce2")
+    return tone_at(time, tank, upconv.RF_HZ, time[-1], periods)
+
+
+def tank_compression(pin_dbm, tank_gain_db, pin_1db):
+    """How far the tank's gain has fallen from the reference step at the port's 1 dB point."""
+    order = np.argsort(pin_dbm)
+    pin = np.asarray(pin_dbm, dtype=float)[order]
+    gain = np.asarray(tank_gain_db, dtype=float)[order]
+    if not pin[0] <= pin_1db <= pin[-1]:
+        raise RecordError(f"the 1 dB point at {pin_1db:.2f} dBm lies outside the sweep")
+    return gain[0] - float(np.interp(pin_1db, pin, gain))
+
+
 def load_ohms(record, periods=4):
     """Differential load seen at the output tone, from the load's voltage and current.
 
@@ -79,7 +96,7 @@ def main(argv=None):
     paths = sorted(glob.glob(f"{args.folder}/step_*.txt"))
     if len(paths) < 3:
         raise RecordError(f"{args.folder}: {len(paths)} sweep records, need at least three")
-    pin, pout, vce = [], [], []
+    pin, pout, vce, tank_gain, follower = [], [], [], [], []
     for path in paths:
         record = read_wrdata(path)
         figures = upconv.measure(record)
@@ -87,12 +104,24 @@ def main(argv=None):
         pin.append(figures["pin_dbm"])
         pout.append(figures["pout_dbm"] + 10.0 * np.log10(upconv.LOAD_OHMS / load))
         vce.append(quad_vce(record, record["time"][-1], 4))
+
+        # tank against the IF, and the followers from tank to port
+        time = record["time"]
+        tank = tank_peak(record)
+        emf = tone_at(time, column(record, "emf_if"), upconv.IF_HZ, time[-1], 4)
+        if tank <= 0:
+            raise RecordError(f"{path}: no tank voltage at the RF tone")
+        tank_gain.append(20.0 * np.log10(tank / emf))
+        follower.append(tone_at(time, column(record, "vout"), upconv.RF_HZ, time[-1], 4) / tank)
         print(f"step {path.rsplit('/', 1)[-1]}: pin {pin[-1]:.2f} dBm, "
-              f"pout {pout[-1]:.2f} dBm into {load:.1f} ohm, vce {vce[-1]:.3f} V")
+              f"pout {pout[-1]:.2f} dBm into {load:.1f} ohm, vce {vce[-1]:.3f} V, "
+              f"tank {tank:.4f} V, follower {follower[-1]:.3f} V/V")
     pin_1db, pout_1db, bracket = one_db_point(pin, pout)
     print(f"ip1db_dbm = {pin_1db:.4f}")
     print(f"op1db_dbm = {pout_1db:.4f}")
     print(f"vce_max_v = {vce_at_point(vce, bracket):.4f}")
+    print(f"tank_compression_db = {tank_compression(pin, tank_gain, pin_1db):.4f}")
+    print(f"follower_vv = {follower[int(np.argmin(pin))]:.4f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ import numpy as np
 # measurement code from the project root
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from prolinea import upconv
-from prolinea.compression import one_db_point
+from prolinea.compression import one_db_point, tank_compression, tank_peak
+from prolinea.spectrum import tone_at
 from prolinea.waveform import RecordError, read_wrdata
 
 RANGES = {"1": "high-linearity", "0": "low-power"}
@@ -23,17 +24,21 @@ COLOURS = {"typical": "tab:green", "slow_hot": "tab:red", "slow_cold": "tab:blue
 
 
 def read_sweep(folder):
-    """Return available IF power and output power of each step record, in dBm, by input power."""
+    """Available IF power, output power and tank gain of each step record, by input power."""
     paths = glob.glob(f"{folder}/step_*.txt")
     if len(paths) < 3:
         raise RecordError(f"{folder}: {len(paths)} sweep records, need at least three")
-    pin, pout = [], []
+    pin, pout, tank = [], [], []
     for path in paths:
-        figures = upconv.measure(read_wrdata(path))
+        record = read_wrdata(path)
+        figures = upconv.measure(record)
         pin.append(figures["pin_dbm"])
         pout.append(figures["pout_dbm"])
+        time = record["time"]
+        emf = tone_at(time, record["emf_if"], upconv.IF_HZ, time[-1], 4)
+        tank.append(20.0 * np.log10(tank_peak(record) / emf))
     order = np.argsort(pin)
-    return np.array(pin)[order], np.array(pout)[order]
+    return np.array(pin)[order], np.array(pout)[order], np.array(tank)[order]
 
 
 def core_source(folder):
@@ -59,32 +64,36 @@ def main():
         if not folder or hl not in RANGES:
             parser.error(f"{item}: expected CORNER,HL=FOLDER with HL 0 or 1")
         print(f"reading {corner}, hl={hl} from {folder}")
-        pin, pout = read_sweep(folder)
+        pin, pout, tank = read_sweep(folder)
         source = core_source(folder)
         pin_1db, pout_1db, _ = one_db_point(pin, pout)
         gain = pout - pin
         print(f"  {source}, {len(pin)} steps, {pin[0]:.1f} to {pin[-1]:.1f} dBm in, "
               f"small-signal gain {gain[0]:.2f} dB, IP1dB {pin_1db:.2f} dBm, "
-              f"OP1dB {pout_1db:.2f} dBm")
-        runs.append((corner, hl, pin, pout, gain, pin_1db, pout_1db))
+              f"OP1dB {pout_1db:.2f} dBm, tank down "
+              f"{tank_compression(pin, tank, pin_1db):.2f} dB there")
+        runs.append((corner, hl, pin, pout, gain, tank, pin_1db, pout_1db))
         sources.add(source)
 
     # draw output power and gain against available IF power
     figure, (power_axis, gain_axis) = plt.subplots(1, 2, figsize=(10, 5), dpi=90)
-    for corner, hl, pin, pout, gain, pin_1db, pout_1db in runs:
+    for corner, hl, pin, pout, gain, tank, pin_1db, pout_1db in runs:
         colour = COLOURS.get(corner, "k")
         label = f"{corner}, {RANGES[hl]}, OP1dB {pout_1db:+.1f} dBm"
         power_axis.plot(pin, pout, STYLES[hl], color=colour, marker=".", linewidth=1.2,
                         label=label)
-        gain_axis.plot(pin, gain, STYLES[hl], color=colour, marker=".", linewidth=1.2)
         power_axis.plot(pin_1db, pout_1db, "o", color=colour, markerfacecolor="none",
                         markersize=9)
-        gain_axis.plot(pin_1db, pout_1db - pin_1db, "o", color=colour,
-                       markerfacecolor="none", markersize=9)
+
+        # port and tank, each against its own small-signal gain
+        gain_axis.plot(pin, gain - gain[0], STYLES[hl], color=colour, marker=".", linewidth=1.2)
+        gain_axis.plot(pin, tank - tank[0], STYLES[hl], color=colour, marker="x", linewidth=0.8,
+                       alpha=0.6)
+        gain_axis.plot(pin_1db, -1.0, "o", color=colour, markerfacecolor="none", markersize=9)
     power_axis.set_ylabel("Output power at 24 GHz (dBm)")
     power_axis.set_title("Output power, circles at the 1 dB point", fontsize=10)
-    gain_axis.set_ylabel("Conversion gain (dB)")
-    gain_axis.set_title("Conversion gain", fontsize=10)
+    gain_axis.set_ylabel("Gain against the small-signal gain (dB)")
+    gain_axis.set_title("Compression at the port (dots) and at the tank (crosses)", fontsize=10)
     for axis in (power_axis, gain_axis):
         axis.set_xlabel("Available IF power at 2.4 GHz (dBm)")
         axis.grid(alpha=0.3)

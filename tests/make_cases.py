@@ -44,14 +44,22 @@ def compression_cases():
     pins = [-25, -15, -10, -5]
     gains = [10.0, 9.5, 8.5, 7.0]
     vce = [1.12, 1.31, 1.44, 1.58]
+
+    # Tank voltage, 0.04 V/V of the IF EMF across vce1 - vce2, falling 0, 0.1, 0.4 and
+    # 1.0 dB, so it has compressed 0.25 dB at the 1 dB point. Each collector's share
+    # is taken off its offset, which keeps the largest Vce within 2 mV.
+    tank_drops = [0.0, 0.1, 0.4, 1.0]
     time = uneven_time(1.9e-9, 4e-12, seed=11)
-    for index, (pin, gain, peak) in enumerate(zip(pins, gains, vce)):
+    for index, (pin, gain, peak, drop) in enumerate(zip(pins, gains, vce, tank_drops)):
         emf = np.sqrt(8 * 100 * 1e-3 * 10 ** (pin / 10))
         vout = np.sqrt(2 * 100 * 1e-3 * 10 ** ((pin + gain) / 10))
+        tank = 0.02 * emf * 10 ** (-drop / 20)
         columns = [time, emf * np.sin(TAU * 2.4e9 * time), vout * np.sin(TAU * 24e9 * time),
                    np.full_like(time, 0.018), np.full_like(time, 1.5)]
         for number in range(4):
-            columns.append(peak - 0.2 * number + 0.1 * np.sin(TAU * 21.6e9 * time) - 0.1)
+            swing = {0: tank, 1: -tank}.get(number, 0.0)
+            columns.append(peak - 0.2 * number + 0.1 * np.sin(TAU * 21.6e9 * time) - 0.1
+                           - abs(swing) + swing * np.sin(TAU * 24e9 * time))
         write(CASES / f"compression/step_{index:02d}.txt",
               ["time", "emf_if", "vout", "idd", "vsupply", "vce1", "vce2", "vce3", "vce4"],
               columns, f"{pin} dBm in, gain {gain} dB")

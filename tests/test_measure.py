@@ -91,6 +91,20 @@ def test_compression_command_on_records():
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["op1db_dbm"]) == pytest.approx(-3.5, abs=0.05)
     assert float(figures["vce_max_v"]) == pytest.approx(1.44, abs=0.01)
+    assert float(figures["tank_compression_db"]) == pytest.approx(0.25, abs=0.01)
+    assert float(figures["follower_vv"]) == pytest.approx(39.53, rel=5e-3)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_tank_compression_known_answer_either_order(order):
+    pins = np.array([-25.0, -15.0, -10.0, -5.0])
+    tank = np.array([-20.0, -20.2, -20.8, -22.0])
+    assert compression.tank_compression(pins[order], tank[order], -12.5) == pytest.approx(0.5)
+
+
+def test_tank_compression_outside_the_sweep_fails():
+    with pytest.raises(RecordError, match="outside"):
+        compression.tank_compression([-25.0, -15.0, -10.0], [-20.0, -20.1, -20.5], -8.0)
 
 
 # Records
