@@ -34,7 +34,7 @@ xbuf vdd_follow 0 vdd vdd rf_p rf_n ibf_diode ef_buffer
 
 .control
 set num_threads=1
-save vb1 vb2 @n.xbias.xmnv1.nsg13_lv_nmos[ids] @n.xbias.xmnv2.nsg13_lv_nmos[ids] @n.xbias.xmnref.nsg13_lv_nmos[ids] vblock#branch vlob#branch vibf#branch vfollow#branch
+save vb1 vb2 xbias.vbe2 xbias.vrep @n.xbias.xmnv1.nsg13_lv_nmos[ids] @n.xbias.xmnv2.nsg13_lv_nmos[ids] @n.xbias.xmnref.nsg13_lv_nmos[ids] vblock#branch vlob#branch vibf#branch vfollow#branch
 tran 0.2n 400n 0 0.25n
 
 * average over the settled tail
@@ -62,6 +62,8 @@ let i_ibf_ua = ibf_avg*1e6
 let i_sink_ma = sink_avg*1e3/2
 let vb1_v = vb1_volt
 let vb2_v = vb2_volt
+let vbe2_v = mean(v(xbias.vbe2)*late)/mean(late)
+let vrep_v = mean(v(xbias.vrep)*late)/mean(late)
 let idd_ua = idd_avg*1e6
 echo "ref_ua = $&ref_ua"
 echo "i_vb1_ua = $&i_vb1_ua"
@@ -71,6 +73,8 @@ echo "i_ibf_ua = $&i_ibf_ua"
 echo "i_sink_ma = $&i_sink_ma"
 echo "vb1_v = $&vb1_v"
 echo "vb2_v = $&vb2_v"
+echo "vbe2_v = $&vbe2_v"
+echo "vrep_v = $&vrep_v"
 echo "idd_ua = $&idd_ua"
 .endc
 .end

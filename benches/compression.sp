@@ -4,6 +4,7 @@ Output compression in steps of IF power
 .include fixture.spice
 .param hl=1 ifpeak=14.14m lopeak=0.4472 rload=100
 .csparam load_ohms={rload}
+.csparam jump_dbm={-20+4*hl}
 .option method=trap reltol=1e-4
 
 * supplies
@@ -62,10 +63,10 @@ while go > 0
   end
   let pin = pin + 2
 
-  * jump from the reference step to -16 dBm, since the steps between lie well
-  * below every 1 dB point and their records are never read
+  * jump from the reference step to -16 dBm (-20 dBm in low-power), since the
+  * steps between lie well below every 1 dB point and their records are never read
   if count = 0
-    let pin = -16
+    let pin = $&jump_dbm
   end
   let count = count + 1
   if count > 20

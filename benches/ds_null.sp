@@ -2,7 +2,7 @@ Derivative-superposition null of the transconductance pairs
 .include ../spice/prolinea.spice
 .include ../spice/leaves.spice
 .include fixture.spice
-.param hl=1
+.param hl=1 vb2off=0
 
 * supplies
 vsup vdd 0 {vdd}
@@ -19,7 +19,10 @@ xmbf ibf ibf 0 0 sg13_lv_nmos w=5u l=0.2u ng=1
 * one step source moves every gate by the same amount
 vsw sw 0 dc 0
 esw1 vb1s vb1 sw 0 1
-esw2 vb2s vb2 sw 0 1
+esw2 vb2s vb2o sw 0 1
+
+* offset on the secondary gate alone, for the current windows
+voff2 vb2o vb2 dc {vb2off}
 
 * IF port with its source resistance, no signal
 rifp if_p 0 50

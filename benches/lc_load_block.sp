@@ -1,5 +1,5 @@
 LC load resonance with the top's half coils
-.param cload=66f
+.param cload=67f rload=-2.9k
 
 * Lumped coil, as in the top
 .subckt coil a b l=1n freq=24e9 q=12
@@ -15,10 +15,16 @@ xltn outn vdd coil l=0.45n freq=24e9 q=12
 xdut vdd 0 outp outn lc_load
 
 * quad collectors, follower bases and collector routes, per side
-* 66 fF is what the rest of the top presented at each tank node at typical,
-* high-linearity, with only the core extracted and the routes' 22 fF estimate.
+* 67 fF and -2.9 kohm are what the extracted signal path with the push-pull
+* buffer and the routes' 22 fF estimate present at each tank node at 24 GHz,
+* typical, high-linearity, with the quad switched. The push-pull followers take
+* the conductance below zero, -0.41 mS with 61 fF at fast_cold, while slow_hot
+* gives +0.12 mS with 74 fF. The whole circuit's peak therefore moves about
+* 0.7 GHz further down at slow_hot and 0.8 GHz further up at fast_cold than here.
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
+rloadp outp 0 {rload}
+rloadn outn 0 {rload}
 
 * differential test current
 iinjp 0 outp dc 0 ac 1

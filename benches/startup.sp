@@ -9,8 +9,10 @@ Bias generator start-up
 .subckt sink_load vdd vss ibf
 xdiode drain ibf vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xseries ibf vdd drain vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xsinkp vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=30 m=1
-xsinkn vdd ibf vss vss sg13_lv_nmos w=120u l=0.13u ng=30 m=1
+xsinkp vdd gatep vss vss sg13_lv_nmos w=96u l=0.13u ng=24 m=1
+xsinkn vdd gaten vss vss sg13_lv_nmos w=96u l=0.13u ng=24 m=1
+xgatep gatep ibf vss rsil w=1e-6 l=10e-6 m=1 b=0
+xgaten gaten ibf vss rsil w=1e-6 l=10e-6 m=1 b=0
 .ends sink_load
 
 * run 1, supply ramp with en tied to the supply

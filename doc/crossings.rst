@@ -96,57 +96,54 @@ Null over the supply range
 --------------------------
 
 The null depends on the supply, because the primary pair's Vds follows it. The
-table below is one run of ``make ds-null-supply`` on the tree of commit 8cb19bb, with the whole
-signal path extracted and delta taken from one rsil strip: the ds_null bench at
-1.43, 1.50 and 1.58 V, at both temperature ends, both MOS corners and both passive
-and HBT corners, in both ranges. Before the secondary gate followed the supply, the
-same run gave 0.340 and 0.356 at ff, 1.43 V, -40 C in high-linearity with bcs and
-with wcs passives, and three of the 48 figures lay above 0.3.
+table below is one run of the supply corners of ``make ds-null-supply`` (at two jobs)
+with the whole signal path extracted, on the working tree on top of commit a4833f7. The
+secondary gate's sink mirror takes about two thirds of its current from a PTAT core of
+its own, and the LO-base sink takes a PTAT share of its own, so that delta falls cold.
+It covers the ds_null bench at 1.43, 1.50 and 1.58 V, at both temperature ends, both
+MOS corners and both passive and HBT corners, in both ranges.
 
 ================  ===  ======  ===========  =============  ==========  ==========
 Corner            MOS  vdd     Temperature  res, cap, hbt  Null, hl=1  Null, hl=0
 ================  ===  ======  ===========  =============  ==========  ==========
-ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.216       0.186
-ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.000       0.076
-ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.203       0.201
-ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.010       0.053
-ss_high_cold_bcs  ss   1.58 V  -40 C        bcs            0.187       0.190
-ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.059       0.015
-ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.124       0.182
-ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.291       0.256
-ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.143       0.218
-ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.267       0.200
-ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.143       0.213
-ss_high_hot_wcs   ss   1.58 V  105 C        wcs            0.263       0.132
-ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.162       0.140
-ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.227       0.193
-ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.130       0.127
-ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.162       0.135
-ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.135       0.165
-ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.102       0.096
-ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.164       0.072
-ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.431 fail  0.367 fail
-ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.110       0.036
-ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.366 fail  0.303 fail
-ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.101       0.065
-ff_high_hot_wcs   ff   1.58 V  105 C        wcs            0.301 fail  0.254
+ss_low_cold_bcs   ss   1.43 V  -40 C        bcs            0.173       0.165
+ss_low_hot_bcs    ss   1.43 V  105 C        bcs            0.051       0.257
+ss_nom_cold_bcs   ss   1.50 V  -40 C        bcs            0.173       0.148
+ss_nom_hot_bcs    ss   1.50 V  105 C        bcs            0.297       0.301 fail
+ss_high_cold_bcs  ss   1.58 V  -40 C        bcs            0.168       0.095
+ss_high_hot_bcs   ss   1.58 V  105 C        bcs            0.481 fail  0.199
+ss_low_cold_wcs   ss   1.43 V  -40 C        wcs            0.116       0.188
+ss_low_hot_wcs    ss   1.43 V  105 C        wcs            0.264       0.002
+ss_nom_cold_wcs   ss   1.50 V  -40 C        wcs            0.129       0.179
+ss_nom_hot_wcs    ss   1.50 V  105 C        wcs            0.037       0.075
+ss_high_cold_wcs  ss   1.58 V  -40 C        wcs            0.128       0.127
+ss_high_hot_wcs   ss   1.58 V  105 C        wcs            0.148       0.028
+ff_low_cold_bcs   ff   1.43 V  -40 C        bcs            0.081       0.052
+ff_low_hot_bcs    ff   1.43 V  105 C        bcs            0.115       0.042
+ff_nom_cold_bcs   ff   1.50 V  -40 C        bcs            0.078       0.077
+ff_nom_hot_bcs    ff   1.50 V  105 C        bcs            0.092       0.037
+ff_high_cold_bcs  ff   1.58 V  -40 C        bcs            0.114       0.152
+ff_high_hot_bcs   ff   1.58 V  105 C        bcs            0.067       0.140
+ff_low_cold_wcs   ff   1.43 V  -40 C        wcs            0.046       0.070
+ff_low_hot_wcs    ff   1.43 V  105 C        wcs            0.301 fail  0.196
+ff_nom_cold_wcs   ff   1.50 V  -40 C        wcs            0.024       0.058
+ff_nom_hot_wcs    ff   1.50 V  105 C        wcs            0.256       0.115
+ff_high_cold_wcs  ff   1.58 V  -40 C        wcs            0.053       0.021
+ff_high_hot_wcs   ff   1.58 V  105 C        wcs            0.226       0.009
 ================  ===  ======  ===========  =============  ==========  ==========
 
-Five figures miss, all at fast MOS and 105 C with wcs passives and HBT: 0.431 and
-0.367 at 1.43 V in the two ranges, 0.366 and 0.303 at 1.50 V, and 0.301 at 1.58 V in
-high-linearity. There the primary pair has the least Vds of any case, and the
-secondary pair's gm3 cannot reach the primary's. At 1.43 V its gm3 peaks at
-9.4 mS/V^2 against the primary's 13.9, so a sweep of the secondary gate offset from
--40 to +40 mV gave at best 0.299 before delta was raised hot (ds_null with a DC
-offset on the secondary gate, extracted core). Each step of delta at 105 C takes as
-much Vds from the primary. The 12 mV more that held the OP1dB with +3 dBm LO moved
-the 1.43 V case from 0.352 to 0.384, and the 20 mV more that holds it behind the
-extracted buffer to 0.431, and took the 1.58 V case from 0.251 to 0.301. A larger
-secondary pair would mend it, which needs the core redrawn, so the case stays open as
-a finding in the design review, as two rows of the crossings configuration that
-signoff/pending lists, and as a pending item for the 1.58 V case, which has no row.
-The fast cold cases at 1.43 V are rows in the crossings configuration in both ranges,
-with five fixed-seed mismatch samples at bcs.
+Three of the 48 figures miss. At ss, 1.58 V, 105 C with bcs passives the null is 0.481
+in high-linearity, and at ss, 1.50 V, 105 C with bcs it is 0.301 in low-power. At ff,
+1.43 V, 105 C with wcs passives it is 0.301 in high-linearity. The slow hot cases want
+the gate higher and the fast hot cases want it lower, and the gate reference follows
+the MOS corner by about half of what the null needs. A smaller RV2M, which gives the MOS
+diode more of the gate, moved both cases by about 1 mV and was not kept.
+
+The secondary gate has its own PTAT core because the shared core's 8:1 pair carries
+the emitter-area mismatch of two single devices. Through the PTAT share of the sink it
+moved the gate by 16 mV rms at slow_hot, against 4.5 mV from all the gate's own
+devices. The core here is 4 unit emitters against 12 devices of 8 emitters, and the
+gate's spread over five samples at slow_hot fell from 21 mV to 9 mV rms.
 
 Mismatch sweeps
 ---------------

@@ -624,3 +624,105 @@ the schematic, and the fault's build draws the load again. In the run of
 signoff/prolinea.toml after the change it reads -6.23 dB at slow_hot. ef_buffer and
 lc_load still set their EXTBlock hints as a list on the block, which writes every
 box today (LVS of both blocks in CI), though the same form lost boxes in lo_input.
+
+Cross drive with a high-value gate bias
+---------------------------------------
+
+The first push-pull followers fed each sink's gate from ibf through 5 kohm and from
+the opposite output through a 75 to 216 fF capacitor. The loop raised the tank's Q
+and the gain by up to 6.8 dB but cost up to 1.6 dB of OP1dB, and the followers still
+gave most of the port's 1 dB (compression bench, typical, high-linearity, every
+block from its schematic). The emitter's capacitive current (sink drain, the cross
+capacitor and the opposite gate in series) exceeds the load current at 24 GHz, so
+the follower's Vbe swung about 0.34 V. About 80 ohm of rsil from ibf lets the gate
+lead the opposite output, so the sink takes part of that current. It was the best of
+the bias resistors tried (44 to 330 ohm and 5 kohm), with OP1dB at +0.16 dBm on the
+schematic against -0.37 dBm for the class-A followers.
+
+Gate drive from the opposite tank node
+--------------------------------------
+
+Driving each sink's gate from the opposite tank node, in place of the opposite
+output, put the series capacitor and the gate straight on the tank. It detuned the
+tank and the gain fell 2.4 to 4.9 dB with no retune, so the drive is taken from the
+outputs.
+
+Resistor head via too small
+---------------------------
+
+The first drawing of the buffer's rsil gate resistors put a 0.19 um tall Via2 on
+their heads. Magic wrote no cut for it, so LVS found both resistors floating. The
+via is now 0.29 um, the head's full Metal2 height.
+
+Secondary gate spread from the shared PTAT core
+-----------------------------------------------
+
+Raising the PTAT share of the secondary gate's I·R drop to two thirds, from the
+shared PTAT core, made vb2 carry that core's emitter-area mismatch. Over eight
+fixed-seed samples at slow_hot in high-linearity it gave 16 of vb2's 20 mV rms
+(copies of the null bench with mismatch left on in one group of devices at a
+time), and the null reached 0.647 in five samples. The PTAT share now has a core of
+its own with repeated devices, and the sink mirror runs at 2 um, since its 8/1 um
+diode alone gave 5 mV rms. The spread fell to 9.4 mV rms. The longer mirror shifted
+its ratio and lowered the gate 11 mV at slow_hot, which a longer PTAT resistor
+restored.
+
+Slow and fast MOS want different gates when hot
+-----------------------------------------------
+
+At 105 C the fast MOS case at 1.43 V with wcs passives wants the secondary gate
+about 90 mV below the slow MOS case, and the pull toward the MOS diode gives about
+half of that. A shorter diode (80/0.2 um) gave more and mended the hot cases, but
+broke the fast cold low-power cases (0.31 to 0.67), so it was undone. A smaller
+pull resistor moved neither case by more than 1 mV.
+
+Delta that would not fall cold
+------------------------------
+
+Holding the quad's Vce at fast_cold with the tank centred needs delta about four
+times smaller there than at slow_hot. A flat sink current through the rsil strip
+gives only about 1.9:1 between slow_hot and fast_cold, and a plain PTAT sink about
+2.4:1. The LO-base sink is now a PTAT current less a flat share (0.6 of the
+reference diode's), about 3.6:1, so delta is 0.028 V at fast_cold and 0.101 V at
+slow_hot. A larger flat share (0.7) left the sink's diode at slow_cold with only a
+few microamperes.
+
+Window Vce read across a step boundary
+--------------------------------------
+
+The window row reads the larger Vce of the two sweep steps around the 1 dB point.
+With the class-A followers, a cross capacitor 0.05 um smaller moved fast_cold's
+input 1 dB point across -10 dBm, and the reading jumped from 1.568 to 1.636 V
+because the upper step became the -8 dBm one. With the push-pull followers the input
+1 dB point there lies at -13 dBm and even the upper step reads 1.573 V.
+
+Push-pull raised the tank's Q
+-----------------------------
+
+The push-pull followers take the tank nodes' conductance below zero at 24 GHz
+(-0.34 mS at typical), so the loaded Q rose from about 6.5 to about 9 and the spread
+of the tank's peak over the corners from -0.9 and +1.0 GHz to -1.1 and +1.16 GHz,
+wider than the 0.8 GHz allowed. The cmim and HBT corners move the peak about
+0.35 GHz each and 105 C another 0.22 GHz. A smaller cross capacitor leaves the rest of
+the node capacitance to weigh more, and 800 ohm dampers left the spread as it was.
+
+Low-power window case below the sweep's jump
+--------------------------------------------
+
+The compression bench jumped from its reference step at -24 dBm to -16 dBm. With the
+push-pull followers the low-power case of the window row (fast_cold, +3 dBm LO into
+120 ohm) is already 1 dB down there, so the extractor refused the sweep. The jump now
+goes to -20 dBm in low-power, where the 1 dB point lies at -17.7 dBm in.
+
+Cross capacitor sized for gain
+------------------------------
+
+The 150 fF cross capacitors of the push-pull followers lift the tank's Q through the
+cross loop, so the tank compresses at a smaller swing. 100 fF gave 0.3 dB more OP1dB
+at slow_hot for 0.5 dB less gain, and 70 fF gave less (copies of one compression deck
+at slow_hot, extracted signal path). A smaller emitter damper capacitor moved OP1dB by
+-0.04 dB and more delta by nothing, so neither the damper's current nor the quad's
+base-collector junction at the LO peaks limits the port there. At slow_hot the tank
+nodes carry 139 mV of twice-LO common mode at 43.2 GHz, since the tank's common-mode
+resonance lies near 28 GHz, and the image at 19.2 GHz is half the wanted tone, so the
+followers and the quad spend headroom on tones other than 24 GHz.

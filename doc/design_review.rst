@@ -6,7 +6,9 @@ and the plan and working each case by hand. The first cut was reviewed again by
 reading its netlists and benches and simulating its schematic at corners and with
 offsets outside the three it was signed off at (R17 to R22). The release candidate
 was reviewed at supplies, LO levels and loads between and beyond the five corners
-(R23 to R27). The cases that failed
+(R23 to R27). The landing of the drawn signal path was reviewed from its clean-clone
+CI run and simulated beyond the five corners (R33 to R37, and M1 to M3 for its minor
+findings). The cases that failed
 or came near a limit at the crossing corners follow as C1 to C4. The table keeps
 every finding with its failing case, the fix and the test or run that covers it.
 A finding whose test is not built yet names the pending entry that holds it open.
@@ -135,9 +137,9 @@ A finding whose test is not built yet names the pending entry that holds it open
      - The project's rows ds_null_ratio and the model's own gain row, each with its
        planted fault.
      - Row ds_null_ratio in both ranges with the planted fault
-       mos_reference_density; row secondary_current_slow_cold_hl with the planted
-       fault secondary_reference_density; row model_gain_hl with the planted fault
-       tank_capacitor_doubled.
+       mos_reference_density; row secondary_current_slow_hot_hl with the planted
+       fault secondary_reference_density; rows conversion_gain_hl and model_gain_hl
+       with the planted fault tank_capacitor_doubled, one entry each (R35).
    * - R17
      - The gain and null corner, slow and hot at low supply, was not among the
        three corners. There the first cut gave -3.53 dB of low-power gain and a null
@@ -204,18 +206,17 @@ A finding whose test is not built yet names the pending entry that holds it open
        1 dB point at fast_cold, against a base-current reversal at 1.606 V.
      - serious
      - An operating window in the datasheet: LO -3 to +3 dBm, load 100 to 120 ohm,
-       IF at most -10 dBm. An R2 all in rsil made delta smaller cold and took 15 mV
-       off the cold Vce, but cost 0.004 dB of gain at slow_hot and 0.006 mS of
-       conductance at fast_cold (upconv, compression and stability benches,
-       extracted core), so delta stays as it was at fast_cold.
+       IF at most -10 dBm. Delta now falls cold: the LO-base sink is a PTAT current
+       less a flat share, so delta is 0.028 V at fast_cold and 0.101 V at slow_hot
+       (0.061 and 0.114 V before), which holds the cold Vce with the tank centred
+       (R36).
      - Row quad_vce_window at fast_cold in both ranges, +3 dBm LO into 120 ohm.
    * - R25
      - With +3 dBm LO the OP1dB at slow_hot fell to -5.83 dBm, and -5.98 dBm in the
        worst of five mismatch samples.
      - minor
-     - A part of R2 in rsil raises delta by 12 mV at slow_hot and leaves it at
-       fast_cold, which gains 0.14 to 0.23 dB of OP1dB there with +3 dBm LO
-       (compression bench, slow_hot, nominal and five samples, extracted core).
+     - Delta from the LO-base sink's PTAT share, 0.101 V at slow_hot, keeps the quad
+       out of saturation on +3 dBm LO peaks there while it falls cold (R24).
      - Row op1db_mismatch_lo_high at slow_hot, +3 dBm LO, five fixed-seed samples.
    * - R26
      - Wire resistance is not extracted. With it the high-linearity gain at slow_hot
@@ -231,6 +232,66 @@ A finding whose test is not built yet names the pending entry that holds it open
      - None. The datasheet plots gain against temperature, so that a transmit chain
        can plan its gain trim.
      - ``make gain-temp-plot`` and its plot in the datasheet.
+   * - R33
+     - The null at slow_hot in high-linearity read 0.291 nominal, and two of five
+       fixed-seed samples exceeded 0.3 (0.309 and 0.319).
+     - serious
+     - A larger PTAT share in the secondary gate's I·R drop, from a PTAT core of its
+       own so that vb2 no longer carries the shared core's emitter-area mismatch,
+       and a 2 um sink mirror. The spread of vb2 fell from 20.6 to 9.4 mV rms.
+       One of five samples still reads 0.337 (signoff/pending).
+     - Row ds_null_ratio_mismatch_slow_hot, five fixed-seed samples in both ranges.
+   * - R34
+     - The pending reason for the null at ff, 105 C, wcs said that no gate bias held
+       it. An offset on the secondary gate of -80 to -140 mV held it at 1.43 V.
+     - serious
+     - The PTAT share of R33 lowers the gate hot. The crossings rows at ff, 1.43 and
+       1.50 V, 105 C, wcs read 0.281 and 0.240 in high-linearity. The pending text
+       now gives the true cause, that slow MOS wants the gate higher hot than the
+       reference follows.
+     - Rows ds_null_ratio_ff_low_hot_wcs and ds_null_ratio_ff_nom_hot_wcs in the
+       crossings configuration; the supply table in the crossings report.
+   * - R35
+     - No planted circuit fault moved a model figure.
+     - serious
+     - A second entry of tank_capacitor_doubled aimed at model_gain_hl.
+     - The faults check of signoff/prolinea.toml.
+   * - R36
+     - The tank peaked at 23.15 to 23.5 GHz at typical and 22.25 to 22.55 GHz at
+       slow_hot, and lc_load's row could not see it.
+     - serious
+     - C1 cut to 2.85 um with delta falling cold (R24). The tank peaks at 24.14 GHz
+       at typical and 23.04 to 25.30 GHz over the corners, where the cmim and HBT
+       corners and temperature move it 1.1 GHz either way, so the 0.8 GHz window
+       is missed (signoff/pending). lc_load's bench takes the load measured in the
+       whole extracted circuit, and its window is 23.5 to 24.6 GHz.
+     - Rows tank_peak_typ and tank_peak (stability bench, quad switched by a DC
+       offset on its bases); lc_load's row tank_resonance.
+   * - R37
+     - The followers, not the derivative-superposition stage, set the port's
+       linearity, lost 3.5 dB from tank to port and drew 12 of the 19 mA.
+     - serious
+     - Push-pull followers: each sink's gate is fed from the opposite output through
+       150 fF and biased from ibf through 80 ohm of rsil, with 4.8 mA sinks.
+     - Rows op1db_hl_margin, conversion_gain_hl_margin, conversion_gain_lp_margin,
+       power_hl_margin, power_lp_margin and oip3_port (twotone bench); the
+       datasheet's table of ``make ds-benefit``.
+   * - M1
+     - The secondary current windows were not derived again after delta moved.
+     - minor
+     - Windows derived again from offset sweeps of the secondary gate on this tree.
+     - Rows secondary_current_*.
+   * - M2
+     - lo_input's row read 1.4e-14 dB and could not fail, and the base drive was held
+       by no row.
+     - minor
+     - A row on the base drive at 0 dBm LO, at least 0.3 V peak differential.
+     - Row lo_base_drive in lo_input's configuration.
+   * - M3
+     - ef_buffer's sink_ratio was the mean of the two sinks.
+     - minor
+     - The block bench reads each sink.
+     - Rows sink_ratio_p_hl and sink_ratio_n_hl in ef_buffer's configuration.
    * - C1
      - At the slow cold crossings the secondary pair over-cancels the primary's gm3:
        null ratio 0.34 at ss_bcs_cold and 0.41 at ss_high_cold, high-linearity

@@ -18,7 +18,7 @@ load ef_buffer
 snap internal
 set marks [open ef_buffer_marks.txt w]
 
-# Make the units: the sink runs, the diode finger, the series pair, a dummy, both resistors and the damping capacitor
+# Make the units: the sink run, the diode finger, the series pair, a dummy, the resistors and capacitors
 # Each generator call leaves an instance, which is deleted; its cell is kept by name.
 proc unit {name generator args} {
     set before [cellname list children ef_buffer]
@@ -52,26 +52,23 @@ proc trim {cell bottom top drains sources} {
     load ef_buffer
 }
 
-# Sink runs of 15 fingers of 4/0.13 um on one diffusion, 0.51 um apart, with
-# 16 strips (strip k at x = -3.825 + 0.51 k). The run left of the axis has its
-# drains on the odd strips, so its end drain faces the axis, and the run right
-# of it is its mirror image.
-set fingers 15
+# Sink runs of 12 fingers of 4/0.13 um on one diffusion, 0.51 um apart, with
+# 13 strips (strip k at x = -3.06 + 0.51 k). The drains take the odd strips, so
+# both end strips are sources and the run is its own mirror image.
+set fingers 12
 set strips {}
 for {set k 0} {$k <= $fingers} {incr k} {
-    lappend strips [expr {-3.825 + 0.51 * $k}]
+    lappend strips [expr {-3.06 + 0.51 * $k}]
 }
-foreach {cell parity} {run_drain_right 1 run_drain_left 0} {
-    unit $cell sg13_lv_nmos w 4 l 0.13 nf $fingers guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
-    set drains {}
-    set sources {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [lindex $strips $k]
-        set range [list [expr {max($x - 0.19, -3.975)}] [expr {min($x + 0.19, 3.975)}]]
-        if {$k % 2 == $parity} {lappend drains {*}$range} else {lappend sources {*}$range}
-    }
-    trim $cell -2.095 1.905 $drains $sources
+unit sink_run sg13_lv_nmos w 4 l 0.13 nf $fingers guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+set drains {}
+set sources {}
+for {set k 0} {$k <= $fingers} {incr k} {
+    set x [lindex $strips $k]
+    set range [list [expr {max($x - 0.19, -3.21)}] [expr {min($x + 0.19, 3.21)}]]
+    if {$k % 2 == 1} {lappend drains {*}$range} else {lappend sources {*}$range}
 }
+trim sink_run -2.095 1.905 $drains $sources
 
 # The diode finger is the same 4/0.13 um finger alone, source left, drain right
 unit diode_unit sg13_lv_nmos w 4 l 0.13 nf 1 guard 0 full_metal 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
@@ -85,16 +82,17 @@ unit mos_unit sg13_lv_nmos w 2 l 0.13 nf 1 guard 0 full_metal 0 viasrc 0 viadrn 
 unit stopper rppd w 2 l 0.5 guard 0 bar 0
 unit damper rppd w 1 l 1.6 guard 0 bar 0
 unit cmim_8x8 cap_cmim w 8 l 8
+unit gate_bias rsil w 1 l 10 guard 0 bar 0
 
 # Sink array: row y and its units from left to right. A is XM1 (rf_p), B is
-# XM2 (rf_n), each a run of 15 fingers, and C one finger of the diode XM3. The
+# XM2 (rf_n), each a run of 12 fingers, and C one finger of the diode XM3. The
 # sinks are crossed by quadrant, so each drain bus is a quarter of the array
 # and rf_p never runs beside rf_n.
 set rows {
     0.0  {A C B}
     -5.0 {B C A}
 }
-set widths {A 7.95 B 7.95 C 0.81}
+set widths {A 6.42 B 6.42 C 0.81}
 set halves {A sink:a B sink:b}
 set gap 0.29
 set xring 15.5
@@ -125,15 +123,17 @@ foreach {y pattern} $rows {
             via_down [expr {$xc + 0.255}] $y
             via_up [expr {$xc - 0.255}] $y
             rect metal2 [expr {$xc - 0.425}] [expr {$y - 1.8}] [expr {$xc + 0.425}] [expr {$y - 1.2}]
+            rect metal1 [expr {$xc - 0.72}] [expr {$y + 2.045}] [expr {$xc + 0.72}] [expr {$y + 2.385}]
             continue
         }
 
-        # Sink run: drain end toward the axis
-        set parity [expr {$xc < 0 ? 1 : 0}]
-        place [expr {$parity ? "run_drain_right" : "run_drain_left"}] $xc $y
+        # Place the sink run with its own gate bar
+        set parity 1
+        place sink_run $xc $y
         for {set j 0} {$j < $fingers} {incr j} {
-            puts $marks [format "%.3f %.3f %s" [expr {$xc - 3.57 + 0.51 * $j}] $y [dict get $halves $kind]]
+            puts $marks [format "%.3f %.3f %s" [expr {$xc - 2.805 + 0.51 * $j}] $y [dict get $halves $kind]]
         }
+        rect metal1 [expr {$xc - 2.935}] [expr {$y + 2.045}] [expr {$xc + 2.935}] [expr {$y + 2.335}]
         set drains {}
         set k 0
         foreach dx $strips {
@@ -149,9 +149,6 @@ foreach {y pattern} $rows {
         # Drain bus on Metal2 along the run
         rect metal2 [expr {[lindex $drains 0] - 0.17}] [expr {$y - 1.8}] [expr {[lindex $drains end] + 0.17}] [expr {$y - 1.2}]
     }
-
-    # Join every gate of the row to ibf on Metal1 above the contacts
-    rect metal1 [expr {-$xend + 0.275}] [expr {$y + 2.045}] [expr {$xend - 0.275}] [expr {$y + 2.335}]
 
     # vss bus over the sources, out to the ring on both sides
     rect metal2 [expr {-$xring - 0.2}] [expr {$y + 0.95}] [expr {$xring + 0.2}] [expr {$y + 1.45}]
@@ -198,17 +195,19 @@ foreach {net xtop xbottom ylink} $links {
     rect metal4 $x1 [expr {$ylink - 0.25}] $x2 [expr {$ylink + 0.25}]
 }
 
-# Join both rows' gates through two columns either side of the axis
+# Join both rows' diode gates through two columns either side of the axis, on
+# to the gate resistors below the capacitors
+set ybias -21.1
 foreach s {-1 1} {
-    set x [expr {$s * 0.8}]
+    set x [expr {$s * 0.53}]
     foreach y [list $ytop_row $ybottom_row] {
         rect metal2 [expr {$x - 0.2}] [expr {$y + 1.99}] [expr {$x + 0.2}] [expr {$y + 2.39}]
-        rect via1 [expr {$x - 0.15}] [expr {$y + 2.045}] [expr {$x + 0.15}] [expr {$y + 2.335}]
+        rect via1 [expr {$x - 0.13}] [expr {$y + 2.085}] [expr {$x + 0.13}] [expr {$y + 2.345}]
         rect via2 [expr {$x - 0.15}] [expr {$y + 2.04}] [expr {$x + 0.15}] [expr {$y + 2.34}]
     }
-    rect metal3 [expr {$x - 0.15}] [expr {$ybottom_row + 2.04}] [expr {$x + 0.15}] [expr {$ytop_row + 2.34}]
+    rect metal3 [expr {$x - 0.15}] [expr {$ybias - 0.2}] [expr {$x + 0.15}] [expr {$ytop_row + 2.34}]
 }
-pin ibf metal3 -0.95 -0.3 -0.65 0.3
+pin ibf metal3 -0.68 -0.3 -0.38 0.3
 
 # Series device XM4 above the array on the axis: its outer strips (ibf) drop
 # onto the top row's gate bar, its shared strip (diode) joins both diode drains
@@ -233,7 +232,7 @@ rect via2 -0.15 [expr {$ys + 1.04}] 0.15 [expr {$ys + 1.34}]
 
 # Follower halves: side, device, input, base, emitter and damper nets
 # Q2 and its RC are Q1 and its RC mirrored about the axis. Each emitter drops
-# onto its own sink's top-row quadrant, 1.5 um from the npn's centre toward the axis.
+# onto its own sink's top-row quadrant, 2.3 um from the npn's centre toward the axis.
 set followers {
     -1 Q1 outp basep rf_p dampp
      1 Q2 outn basen rf_n dampn
@@ -270,10 +269,10 @@ foreach {s name in base out damp} $followers {
 
     # Emitter bar to Metal3, down to its sink bus and up to the damper
     rect via2 [expr {$cx - 2.7}] [expr {$yq - 0.7}] [expr {$cx + 2.7}] [expr {$yq + 0.7}]
-    set xe [expr {$cx - $s * 1.5}]
-    rect metal3 [expr {$xe - 1.0}] [expr {$ydrain_top - 0.2}] [expr {$xe + 1.0}] $yq
-    rect via2 [expr {$xe - 1.0}] [expr {$ydrain_top - 0.15}] [expr {$xe + 1.0}] [expr {$ydrain_top + 0.15}]
-    pin $out metal3 [expr {$xe - 1.0}] 2.0 [expr {$xe + 1.0}] 3.0
+    set xe [expr {$cx - $s * 2.3}]
+    rect metal3 [expr {$xe - 0.8}] [expr {$ydrain_top - 0.2}] [expr {$xe + 0.8}] $yq
+    rect via2 [expr {$xe - 0.8}] [expr {$ydrain_top - 0.15}] [expr {$xe + 0.8}] [expr {$ydrain_top + 0.15}]
+    pin $out metal3 [expr {$xe - 0.8}] 2.0 [expr {$xe + 0.8}] 3.0
     place damper $cx $yd
     rect metal3 [expr {$cx - 0.5}] $yq [expr {$cx + 0.5}] [expr {$yd - 0.855}]
     rect via2 [expr {$cx - 0.4}] [expr {$yd - 1.21}] [expr {$cx + 0.4}] [expr {$yd - 0.87}]
@@ -320,8 +319,90 @@ rect metal3 -0.3 [expr {$ys + 1.0}] 0.3 [expr {$yrail + 1.0}]
 rect via2 -0.3 [expr {$yrail + 0.1}] 0.3 [expr {$yrail + 0.9}]
 pin vdd metal2 -$xrail $yrail [expr {0.5 - $xrail}] [expr {$yrail + 1.0}]
 
+# Cross drive: each sink's gate bars sit in opposite quadrants, so gatep links
+# on Metal5 and gaten on Metal4, and each rises to TopMetal1 at its top-row bar
+# for its capacitor below the array.
+proc gate_stack {x y top} {
+    set yb [expr {$y + 2.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$yb - 0.13}] [expr {$x + 0.13}] [expr {$yb + 0.13}]
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer [expr {$x - 0.25}] [expr {$yb - 0.25}] [expr {$x + 0.25}] [expr {$yb + 0.25}]
+    }
+    rect via2 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.15}]
+    rect via3 [expr {$x - 0.2}] [expr {$yb - 0.2}] [expr {$x + 0.2}] [expr {$yb + 0.2}]
+    if {$top eq "metal5"} {
+        rect via4 [expr {$x - 0.2}] [expr {$yb - 0.2}] [expr {$x + 0.2}] [expr {$yb + 0.2}]
+        rect metal5 [expr {$x - 0.25}] [expr {$yb - 0.25}] [expr {$x + 0.25}] [expr {$yb + 0.25}]
+    }
+}
+set xgate 4.2
+set ytop_bar [expr {$ytop_row + 2.19}]
+set ybottom_bar [expr {$ybottom_row + 2.19}]
+gate_stack -$xgate $ytop_row metal5
+gate_stack $xgate $ybottom_row metal5
+gate_stack $xgate $ytop_row metal5
+gate_stack -$xgate $ybottom_row metal4
+
+puts "layout: linking the sink gates"
+rect metal5 [expr {-$xgate - 0.25}] [expr {$ytop_bar + 0.25}] [expr {0.25 - $xgate}] 0.25
+rect metal5 [expr {-$xgate - 0.25}] 0.25 [expr {$xgate + 0.25}] 0.75
+rect metal5 [expr {$xgate - 0.25}] 0.75 [expr {$xgate + 0.25}] [expr {$ybottom_bar - 0.25}]
+rect metal4 [expr {$xgate - 0.25}] [expr {$ytop_bar + 0.25}] [expr {$xgate + 0.25}] -0.75
+rect metal4 [expr {-$xgate - 0.25}] -0.75 [expr {$xgate + 0.25}] -0.25
+rect metal4 [expr {-$xgate - 0.25}] -0.25 [expr {0.25 - $xgate}] [expr {$ybottom_bar - 0.25}]
+
+# Cross capacitors and gate resistors: side, capacitor, gate net and the output
+# under its bottom plate. C3 (gatep, rf_n) is on the left where rf_n's
+# bottom-row quadrant lies, and C4 (gaten, rf_p) is its mirror image.
+# Each capacitor keeps its inner and upper edges at x = 2 and y = -9.6 um, where
+# the bottom-plate tab and the top-plate drop land.
+set xcap 6.0
+set ycap -14.6
+set xbias 14.0
+set ytab -8.0
+foreach {s gate} {-1 gatep 1 gaten} {
+    puts "layout: placing the $gate capacitor and resistor"
+    set xg [expr {$s * $xgate}]
+
+    # Take the gate up to TopMetal1 and down onto the top plate
+    rect metal5 [expr {$xg - 0.9}] [expr {$ytop_bar - 0.69}] [expr {$xg + 0.9}] [expr {$ytop_bar + 0.71}]
+    rect via5 [expr {$xg - 0.5}] [expr {$ytop_bar - 0.49}] [expr {$xg + 0.5}] [expr {$ytop_bar + 0.51}]
+    rect metal6 [expr {$xg - 0.9}] [expr {$ycap + 2.6}] [expr {$xg + 0.9}] [expr {$ytop_bar + 0.71}]
+    place cmim_8x8 [expr {$s * $xcap}] [expr {$ycap + 1.0}]
+
+    # Run the bottom plate's tab up to the output's bottom-row drain bus
+    set xt [expr {$s * 2.2}]
+    rect via2 [expr {$xt - 0.15}] [expr {$ydrain_bottom - 0.15}] [expr {$xt + 0.15}] [expr {$ydrain_bottom + 0.15}]
+    rect metal3 [expr {$xt - 0.25}] [expr {$ytab - 0.25}] [expr {$xt + 0.25}] [expr {$ydrain_bottom + 0.15}]
+    rect metal4 [expr {$xt - 0.25}] [expr {$ytab - 0.25}] [expr {$xt + 0.25}] [expr {$ytab + 0.25}]
+    rect via3 [expr {$xt - 0.2}] [expr {$ytab - 0.2}] [expr {$xt + 0.2}] [expr {$ytab + 0.2}]
+    rect via4 [expr {$xt - 0.2}] [expr {$ytab - 0.2}] [expr {$xt + 0.2}] [expr {$ytab + 0.2}]
+    rect metal5 [expr {$xt - 0.25}] [expr {$ycap + 5.4}] [expr {$xt + 0.25}] [expr {$ytab + 0.25}]
+
+    # Place the resistor beside the capacitor, its top head on the gate's link and its bottom head on ibf
+    set xr [expr {$s * $xbias}]
+    place gate_bias $xr $ycap
+    set yhead [expr {$ycap + 5.2}]
+    rect via2 [expr {$xr - 0.15}] [expr {$yhead - 0.145}] [expr {$xr + 0.15}] [expr {$yhead + 0.145}]
+    rect metal3 [expr {$xr - 0.25}] [expr {$yhead - 0.2}] [expr {$xr + 0.25}] [expr {$yhead + 0.2}]
+    rect via3 [expr {$xr - 0.15}] [expr {$yhead - 0.15}] [expr {$xr + 0.15}] [expr {$yhead + 0.15}]
+    rect metal4 [expr {$xr - 0.25}] [expr {$yhead - 0.2}] [expr {$xr + 0.25}] [expr {$yhead + 0.2}]
+    if {$gate eq "gatep"} {
+        rect via4 [expr {$xr - 0.15}] [expr {$yhead - 0.15}] [expr {$xr + 0.15}] [expr {$yhead + 0.15}]
+        rect metal5 [expr {$xr - 0.25}] [expr {$yhead - 0.2}] [expr {$xr + 0.25}] 0.75
+        rect metal5 $xr 0.25 [expr {$s * ($xgate + 0.25)}] 0.75
+    } else {
+        rect metal4 [expr {$xr - 0.25}] [expr {$yhead - 0.2}] [expr {$xr + 0.25}] -0.25
+        rect metal4 $xr -0.75 [expr {$s * ($xgate + 0.25)}] -0.25
+    }
+    set yfoot [expr {$ycap - 5.2}]
+    rect via2 [expr {$xr - 0.15}] [expr {$yfoot - 0.145}] [expr {$xr + 0.15}] [expr {$yfoot + 0.145}]
+    rect metal3 [expr {$xr - 0.25}] [expr {$ybias - 0.2}] [expr {$xr + 0.25}] [expr {$yfoot + 0.2}]
+}
+rect metal3 [expr {-$xbias - 0.25}] [expr {$ybias - 0.2}] [expr {$xbias + 0.25}] [expr {$ybias + 0.2}]
+
 # vss ring around the block
-set ybot [expr {$ydrain_bottom - 1.5}]
+set ybot -23.0
 tap -$xring $ybot $xring $ybot
 tap -$xring $ytop $xring $ytop
 tap -$xring $ybot -$xring $ytop

@@ -12,7 +12,7 @@ snap internal
 set parts {
     R1 rppd     -5.35  0.0  {w 2 l 9.0 guard 0 bar 0}
     R2 rppd      3.35  0.0  {w 2 l 9.0 guard 0 bar 0}
-    C1 cap_cmim -2.225 -5.225 {w 3.25 l 3.25}
+    C1 cap_cmim -2.025 -5.025 {w 2.85 l 2.85}
 }
 set hints {}
 foreach {name device x y parameters} $parts {
@@ -47,7 +47,7 @@ rect via5 -4.95 -3.4 -3.75 -2.6
 rect metal6 -5.35 -3.82 -1.2 -2.18
 
 # Join outn to the bottom plate on Metal5
-rect metal5 2.0 -3.8 3.35 -2.2
+rect metal5 1.8 -3.8 3.35 -2.2
 
 # Bring the outputs out, one each side of the axis
 rect metal2 -7.3 -1.5 -5.35 -0.9

@@ -161,13 +161,13 @@ C {sg13g2_pr/rppd.sym} 3600 900 0 0 {name=RV2 w=2e-6 l=12e-6 model=rppd body=vss
 C {lab_pin.sym} 3600 870 0 1 {name=l301 lab=vbe2}
 C {lab_pin.sym} 3600 930 0 1 {name=l302 lab=vb2}
 T {1.57 kohm, the drop is a ratio of rppd and holds over res corners} 3540 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3960 900 0 0 {name=MNV2 w=64u l=1u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3960 900 0 0 {name=MNV2 w=128u l=2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 870 0 1 {name=l303 lab=vb2}
 C {lab_pin.sym} 3940 900 0 0 {name=l304 lab=n2r}
 C {lab_pin.sym} 3980 930 0 1 {name=l305 lab=vss}
 C {lab_pin.sym} 3980 900 0 1 {name=l306 lab=vss}
-T {8 times MNV2R, about 410 uA: the drop in RV2 plus what RV2V feeds in} 3900 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 900 0 0 {name=MNV2B w=6u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 times MNV2R, about 440 uA at typical: the drop in RV2 plus what RV2V feeds in} 3900 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 900 0 0 {name=MNV2B w=12u l=2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4340 870 0 1 {name=l307 lab=v2k}
 C {lab_pin.sym} 4300 900 0 0 {name=l308 lab=n2r}
 C {lab_pin.sym} 4340 930 0 1 {name=l309 lab=vss}
@@ -184,23 +184,23 @@ C {lab_pin.sym} 5060 870 0 1 {name=l193 lab=vb2}
 C {lab_pin.sym} 5020 900 0 0 {name=l194 lab=on_n}
 C {lab_pin.sym} 5060 930 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 5060 900 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 900 0 0 {name=MPV2R w=12.8u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 900 0 0 {name=MPV2R w=6.4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 930 0 1 {name=l315 lab=n2r}
 C {lab_pin.sym} 5380 900 0 0 {name=l316 lab=pref}
 C {lab_pin.sym} 5420 870 0 1 {name=l317 lab=vdd}
 C {lab_pin.sym} 5420 900 0 1 {name=l318 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5760 900 0 0 {name=MNV2R w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5760 900 0 0 {name=MNV2R w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5780 870 0 1 {name=l319 lab=n2r}
 C {lab_pin.sym} 5740 900 0 0 {name=l320 lab=n2r}
 C {lab_pin.sym} 5780 930 0 1 {name=l321 lab=vss}
 C {lab_pin.sym} 5780 900 0 1 {name=l322 lab=vss}
-T {Sink diode at low density: the reference diode's 0.8 V gate would leave the sink in triode at 0.3 V. Four fingers, since one finger's mismatch moved the gate by 20 mV through the sink's gain} 5700 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6120 900 0 0 {name=MPV2P w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Sink diode at low density: the reference diode's 0.8 V gate would leave the sink in triode at 0.3 V. Its threshold mismatch moved the gate by 5 mV rms at 8u/1u, so the sink mirror runs at 2 um length with four times the area} 5700 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6120 900 0 0 {name=MPV2P w=65u l=1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6140 930 0 1 {name=l323 lab=n2r}
-C {lab_pin.sym} 6100 900 0 0 {name=l324 lab=pb}
+C {lab_pin.sym} 6100 900 0 0 {name=l324 lab=pb2}
 C {lab_pin.sym} 6140 870 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 6140 900 0 1 {name=l326 lab=vdd}
-T {PTAT share, a fifth of the sink diode current: the drop grows with heat so that the slow cold crossings keep a higher gate} 6060 945 0 0 0.2 0.2 {}
+T {PTAT share, two thirds of the sink diode current: the gate falls about 100 mV from typical to 105 C, which the hot fast cases with slow passives need} 6060 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6480 900 0 0 {name=RV2M w=2e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6480 870 0 1 {name=l327 lab=vb2}
 C {lab_pin.sym} 6480 930 0 1 {name=l328 lab=vrep}
@@ -227,14 +227,148 @@ C {sg13g2_pr/rppd.sym} 7920 900 0 0 {name=RV2V w=1e-6 l=15.38e-6 model=rppd body
 C {lab_pin.sym} 7920 870 0 1 {name=l341 lab=v2v}
 C {lab_pin.sym} 7920 930 0 1 {name=l342 lab=vb2}
 T {4.0 kohm, about 270 uA at typical: the gate follows the supply by 0.17 V a volt, since the primary gm3 grows as a low supply takes its Vds down, so the null holds from 1.43 to 1.58 V} 7860 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 8280 900 0 0 {name=QV2PA1 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 8300 870 0 1 {name=lp2001 lab=pa2}
+C {lab_pin.sym} 8260 900 0 0 {name=lp2002 lab=pa2}
+C {lab_pin.sym} 8300 930 0 1 {name=lp2003 lab=vss}
+C {lab_pin.sym} 8300 900 0 1 {name=lp2004 lab=vss}
+T {Own PTAT core for the sink's PTAT share. The shared core's 8:1 pair moved the gate by 16 mV rms through its emitter-area mismatch, so each side here is several devices, 4 unit emitters} 8220 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 8640 900 0 0 {name=QV2PA2 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 8660 870 0 1 {name=lp2005 lab=pa2}
+C {lab_pin.sym} 8620 900 0 0 {name=lp2006 lab=pa2}
+C {lab_pin.sym} 8660 930 0 1 {name=lp2007 lab=vss}
+C {lab_pin.sym} 8660 900 0 1 {name=lp2008 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 9000 900 0 0 {name=QV2PA3 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 9020 870 0 1 {name=lp2009 lab=pa2}
+C {lab_pin.sym} 8980 900 0 0 {name=lp2010 lab=pa2}
+C {lab_pin.sym} 9020 930 0 1 {name=lp2011 lab=vss}
+C {lab_pin.sym} 9020 900 0 1 {name=lp2012 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 9360 900 0 0 {name=QV2PA4 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 9380 870 0 1 {name=lp2013 lab=pa2}
+C {lab_pin.sym} 9340 900 0 0 {name=lp2014 lab=pa2}
+C {lab_pin.sym} 9380 930 0 1 {name=lp2015 lab=vss}
+C {lab_pin.sym} 9380 900 0 1 {name=lp2016 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 9720 900 0 0 {name=QV2PB1 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 9740 870 0 1 {name=lp2017 lab=pb2}
+C {lab_pin.sym} 9700 900 0 0 {name=lp2018 lab=pa2}
+C {lab_pin.sym} 9740 930 0 1 {name=lp2019 lab=pe2}
+C {lab_pin.sym} 9740 900 0 1 {name=lp2020 lab=vss}
+T {12 of Nx=8, 24:1 for a larger delta-Vbe} 9660 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 10080 900 0 0 {name=QV2PB2 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 10100 870 0 1 {name=lp2021 lab=pb2}
+C {lab_pin.sym} 10060 900 0 0 {name=lp2022 lab=pa2}
+C {lab_pin.sym} 10100 930 0 1 {name=lp2023 lab=pe2}
+C {lab_pin.sym} 10100 900 0 1 {name=lp2024 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 10440 900 0 0 {name=QV2PB3 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 10460 870 0 1 {name=lp2025 lab=pb2}
+C {lab_pin.sym} 10420 900 0 0 {name=lp2026 lab=pa2}
+C {lab_pin.sym} 10460 930 0 1 {name=lp2027 lab=pe2}
+C {lab_pin.sym} 10460 900 0 1 {name=lp2028 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 10800 900 0 0 {name=QV2PB4 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 10820 870 0 1 {name=lp2029 lab=pb2}
+C {lab_pin.sym} 10780 900 0 0 {name=lp2030 lab=pa2}
+C {lab_pin.sym} 10820 930 0 1 {name=lp2031 lab=pe2}
+C {lab_pin.sym} 10820 900 0 1 {name=lp2032 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 11160 900 0 0 {name=QV2PB5 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 11180 870 0 1 {name=lp2033 lab=pb2}
+C {lab_pin.sym} 11140 900 0 0 {name=lp2034 lab=pa2}
+C {lab_pin.sym} 11180 930 0 1 {name=lp2035 lab=pe2}
+C {lab_pin.sym} 11180 900 0 1 {name=lp2036 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 11520 900 0 0 {name=QV2PB6 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 11540 870 0 1 {name=lp2037 lab=pb2}
+C {lab_pin.sym} 11500 900 0 0 {name=lp2038 lab=pa2}
+C {lab_pin.sym} 11540 930 0 1 {name=lp2039 lab=pe2}
+C {lab_pin.sym} 11540 900 0 1 {name=lp2040 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 11880 900 0 0 {name=QV2PB7 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 11900 870 0 1 {name=lp2041 lab=pb2}
+C {lab_pin.sym} 11860 900 0 0 {name=lp2042 lab=pa2}
+C {lab_pin.sym} 11900 930 0 1 {name=lp2043 lab=pe2}
+C {lab_pin.sym} 11900 900 0 1 {name=lp2044 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 12240 900 0 0 {name=QV2PB8 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 12260 870 0 1 {name=lp2045 lab=pb2}
+C {lab_pin.sym} 12220 900 0 0 {name=lp2046 lab=pa2}
+C {lab_pin.sym} 12260 930 0 1 {name=lp2047 lab=pe2}
+C {lab_pin.sym} 12260 900 0 1 {name=lp2048 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 12600 900 0 0 {name=QV2PB9 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 12620 870 0 1 {name=lp2049 lab=pb2}
+C {lab_pin.sym} 12580 900 0 0 {name=lp2050 lab=pa2}
+C {lab_pin.sym} 12620 930 0 1 {name=lp2051 lab=pe2}
+C {lab_pin.sym} 12620 900 0 1 {name=lp2052 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 12960 900 0 0 {name=QV2PB10 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 12980 870 0 1 {name=lp2053 lab=pb2}
+C {lab_pin.sym} 12940 900 0 0 {name=lp2054 lab=pa2}
+C {lab_pin.sym} 12980 930 0 1 {name=lp2055 lab=pe2}
+C {lab_pin.sym} 12980 900 0 1 {name=lp2056 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 13320 900 0 0 {name=QV2PB11 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 13340 870 0 1 {name=lp2057 lab=pb2}
+C {lab_pin.sym} 13300 900 0 0 {name=lp2058 lab=pa2}
+C {lab_pin.sym} 13340 930 0 1 {name=lp2059 lab=pe2}
+C {lab_pin.sym} 13340 900 0 1 {name=lp2060 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 13680 900 0 0 {name=QV2PB12 Nx=8 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 13700 870 0 1 {name=lp2061 lab=pb2}
+C {lab_pin.sym} 13660 900 0 0 {name=lp2062 lab=pa2}
+C {lab_pin.sym} 13700 930 0 1 {name=lp2063 lab=pe2}
+C {lab_pin.sym} 13700 900 0 1 {name=lp2064 lab=vss}
+C {sg13g2_pr/rppd.sym} 14040 900 0 0 {name=RV2P w=1e-6 l=31.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14040 870 0 1 {name=lp2065 lab=pe2}
+C {lab_pin.sym} 14040 930 0 1 {name=lp2066 lab=vss}
+T {sets the core near the shared core's current, about 11 uA} 13980 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 14400 900 0 0 {name=MPV2PA w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 14420 870 0 1 {name=lp2067 lab=vdd}
+C {lab_pin.sym} 14380 900 0 0 {name=lp2068 lab=pb2}
+C {lab_pin.sym} 14420 930 0 1 {name=lp2069 lab=pa2}
+C {lab_pin.sym} 14420 900 0 1 {name=lp2070 lab=vdd}
+T {as MPA} 14340 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 14760 900 0 0 {name=MPV2PB w=20u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 14780 870 0 1 {name=lp2071 lab=vdd}
+C {lab_pin.sym} 14740 900 0 0 {name=lp2072 lab=pb2}
+C {lab_pin.sym} 14780 930 0 1 {name=lp2073 lab=pb2}
+C {lab_pin.sym} 14780 900 0 1 {name=lp2074 lab=vdd}
+T {diode for MPV2P, as MPB} 14700 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15120 900 0 0 {name=MPV2SU w=0.15u l=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 15140 870 0 1 {name=lp2075 lab=vdd}
+C {lab_pin.sym} 15100 900 0 0 {name=lp2076 lab=on_n}
+C {lab_pin.sym} 15140 930 0 1 {name=lp2077 lab=sd2}
+C {lab_pin.sym} 15140 900 0 1 {name=lp2078 lab=vdd}
+T {detector load, as MPSU} 15060 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15480 900 0 0 {name=MNV2SD w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 15500 870 0 1 {name=lp2079 lab=sd2}
+C {lab_pin.sym} 15460 900 0 0 {name=lp2080 lab=pa2}
+C {lab_pin.sym} 15500 930 0 1 {name=lp2081 lab=vss}
+C {lab_pin.sym} 15500 900 0 1 {name=lp2082 lab=vss}
+T {pulls the kick off once the core runs} 15420 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15840 900 0 0 {name=MNV2SDOFF w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 15860 870 0 1 {name=lp2083 lab=sd2}
+C {lab_pin.sym} 15820 900 0 0 {name=lp2084 lab=on_n}
+C {lab_pin.sym} 15860 930 0 1 {name=lp2085 lab=vss}
+C {lab_pin.sym} 15860 900 0 1 {name=lp2086 lab=vss}
+T {power-down clamp} 15780 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16200 900 0 0 {name=MNV2K w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 16220 870 0 1 {name=lp2087 lab=pb2}
+C {lab_pin.sym} 16180 900 0 0 {name=lp2088 lab=sd2}
+C {lab_pin.sym} 16220 930 0 1 {name=lp2089 lab=vss}
+C {lab_pin.sym} 16220 900 0 1 {name=lp2090 lab=vss}
+T {start-up kick, as MNS1} 16140 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 16560 900 0 0 {name=MPV2OFF w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 16580 870 0 1 {name=lp2091 lab=vdd}
+C {lab_pin.sym} 16540 900 0 0 {name=lp2092 lab=on}
+C {lab_pin.sym} 16580 930 0 1 {name=lp2093 lab=pb2}
+C {lab_pin.sym} 16580 900 0 1 {name=lp2094 lab=vdd}
+T {power-down clamp} 16500 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16920 900 0 0 {name=MNV2OFF w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 16940 870 0 1 {name=lp2095 lab=pa2}
+C {lab_pin.sym} 16900 900 0 0 {name=lp2096 lab=on_n}
+C {lab_pin.sym} 16940 930 0 1 {name=lp2097 lab=vss}
+C {lab_pin.sym} 16940 900 0 1 {name=lp2098 lab=vss}
+T {power-down clamp} 16860 945 0 0 0.2 0.2 {}
 T {Sinks} 0 1080 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPIA w=40u l=1u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPIA w=38u l=1u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l197 lab=ibf}
 C {lab_pin.sym} -20 1200 0 0 {name=l198 lab=pref}
 C {lab_pin.sym} 20 1170 0 1 {name=l199 lab=vdd}
 C {lab_pin.sym} 20 1200 0 1 {name=l200 lab=vdd}
-T {20 of 61 fingers, 133 uA in low-power and 400 uA in all, 100 uA a sink diode finger} -60 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1200 0 0 {name=MPIB w=82u l=1u ng=41 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {19 of 67 fingers, 127 uA in low-power and 440 uA in all. The follower sinks take 12 times this, and the 0.4 mA more a side in high-linearity raised OP1dB 0.2 dB at slow_hot within the supply budget} -60 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1200 0 0 {name=MPIB w=96u l=1u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1230 0 1 {name=l201 lab=ibs}
 C {lab_pin.sym} 340 1200 0 0 {name=l202 lab=pref}
 C {lab_pin.sym} 380 1170 0 1 {name=l203 lab=vdd}
@@ -244,7 +378,7 @@ C {lab_pin.sym} 740 1230 0 1 {name=l205 lab=ibf}
 C {lab_pin.sym} 700 1200 0 0 {name=l206 lab=hi_n}
 C {lab_pin.sym} 740 1170 0 1 {name=l207 lab=ibs}
 C {lab_pin.sym} 740 1200 0 1 {name=l208 lab=vdd}
-T {range switch, small drop at 270 uA} 660 1245 0 0 0.2 0.2 {}
+T {range switch, small drop at 313 uA} 660 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1200 0 0 {name=MNID w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 1 {name=l209 lab=ibf}
 C {lab_pin.sym} 1060 1200 0 0 {name=l210 lab=on_n}
@@ -252,10 +386,28 @@ C {lab_pin.sym} 1100 1230 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1100 1200 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1200 0 0 {name=MNL w=3.75u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1170 0 1 {name=l213 lab=lob}
-C {lab_pin.sym} 1420 1200 0 0 {name=l214 lab=nref}
+C {lab_pin.sym} 1420 1200 0 0 {name=l214 lab=lob_diode}
 C {lab_pin.sym} 1460 1230 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1460 1200 0 1 {name=l216 lab=vss}
-T {LO-bias sink, 100 uA at 51 uA reference} 1380 1245 0 0 0.2 0.2 {}
+T {LO-bias sink, 3.1 times MNLSD, about 70 uA at typical} 1380 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPLP w=90u l=1u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 1 {name=llob1 lab=lob_diode}
+C {lab_pin.sym} 1780 1200 0 0 {name=llob2 lab=pb}
+C {lab_pin.sym} 1820 1170 0 1 {name=llob3 lab=vdd}
+C {lab_pin.sym} 1820 1200 0 1 {name=llob4 lab=vdd}
+T {PTAT share of the LO-bias sink, 18 of MPA's 5 um fingers} 1740 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1200 0 0 {name=MNLF w=1.2u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1170 0 1 {name=llob5 lab=lob_diode}
+C {lab_pin.sym} 2140 1200 0 0 {name=llob6 lab=nref}
+C {lab_pin.sym} 2180 1230 0 1 {name=llob7 lab=vss}
+C {lab_pin.sym} 2180 1200 0 1 {name=llob8 lab=vss}
+T {0.6 of MNREF, a flat current taken out of the PTAT share, so that delta falls cold: 28 mV at fast_cold and 22 mV at slow_cold against 101 mV at slow_hot. A larger share took slow_cold's diode current to a few uA} 2100 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1200 0 0 {name=MNLSD w=1.2u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 1170 0 1 {name=llob9 lab=lob_diode}
+C {lab_pin.sym} 2500 1200 0 0 {name=llob10 lab=lob_diode}
+C {lab_pin.sym} 2540 1230 0 1 {name=llob11 lab=vss}
+C {lab_pin.sym} 2540 1200 0 1 {name=llob12 lab=vss}
+T {sink diode for the difference, L of MNREF} 2460 1245 0 0 0.2 0.2 {}
 T {Power-down and start-up} 0 1380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPOFF1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l217 lab=pb}

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Emitter follower buffer} -300 -420 0 0 0.4 0.4 {}
-T {Nx = 4: 1.5 mA an emitter at 6 mA keeps fT high, and 0.5 mA at 2 mA still works} 460 -150 0 0 0.2 0.2 {}
+T {Nx = 4: 1.3 mA an emitter at 5.3 mA keeps fT high, and 0.4 mA at 1.5 mA still works} 460 -150 0 0 0.2 0.2 {}
 T {100 ohm stoppers: series loss ahead of the negative input resistance above 20 GHz. Larger ones cost buffer gain} 100 -350 0 0 0.2 0.2 {}
 T {490 ohm and about 100 fF to vss: damps common mode, which the 100 ohm load leaves free. A smaller resistor loads the 24 GHz output} 600 40 0 0 0.2 0.2 {}
-T {Each sink is 30 fingers of 4/0.13 um against the diode's 2 identical fingers, so 6 mA from 400 uA and 2 mA from 133 uA. 4 um fingers halve the transistors that the extracted buffer brings into every whole-circuit run. The sink drain capacitance loads the emitter at 24 GHz and set the output compression, so the width stays at 120 um. Keep L at minimum: the sinks enter triode at the emitter troughs, and at 0.3 um OP1dB fell 0.5 dB at slow_cold and the common-mode tank conductance 0.5 mS at fast_cold} 100 340 0 0 0.2 0.2 {}
-T {Draw the sinks and the diode in two rows of 4/0.13 um fingers, each sink quadrant one run of 15 fingers on shared diffusion: M1 and M2 crossed by quadrant, a diode finger at the centre of each row, the series device above on the axis, a dummy at each end of each row. Keep each sink drain bus to its own quadrant, so rf_p and rf_n carry little wiring and almost no coupling} 100 380 0 0 0.2 0.2 {}
+T {Each sink is 24 fingers of 4/0.13 um against the diode's 2 identical fingers, so 5.3 mA from 440 uA and 1.5 mA from 127 uA. The cross drive below carries much of the load current, so the followers keep their linearity at 12 times the diode where class A needed 15. 4 um fingers halve the transistors that the extracted buffer brings into every whole-circuit run. Keep L at minimum: the sinks enter triode at the emitter troughs, and at 0.3 um OP1dB fell 0.5 dB at slow_cold and the common-mode tank conductance 0.5 mS at fast_cold} 100 340 0 0 0.2 0.2 {}
+T {Draw the sinks and the diode in two rows of 4/0.13 um fingers, each sink quadrant one run of 12 fingers on shared diffusion: M1 and M2 crossed by quadrant, a diode finger at the centre of each row, the series device above on the axis, a dummy at each end of each row. Keep each sink drain bus to its own quadrant, so rf_p and rf_n carry little wiring and almost no coupling} 100 380 0 0 0.2 0.2 {}
 T {Series device with its gate at vdd: it holds the diode's drain near the emitter level at slow_cold, where OP1dB binds, and the sinks there carry their share within 1 %. At the fast corners the drain stays below the emitter, and at fast_hot the sinks run 10 % high in high-linearity and 23 % in low-power} 1680 -120 0 0 0.2 0.2 {}
 N 0 -250 420 -250 {lab=vdd}
 N 420 -250 1120 -250 {lab=vdd}
@@ -68,15 +68,17 @@ C {sg13g2_pr/cap_cmim.sym} 1260 150 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=
 N 1260 90 1260 120 {lab=dampn}
 C {lab_pin.sym} 1260 120 0 1 {name=p26 lab=dampn}
 N 1260 180 1260 300 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M1 l=0.13u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M1 l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 420 0 420 70 {lab=rf_p}
 N 420 130 420 300 {lab=vss}
-C {lab_pin.sym} 380 100 0 0 {name=p29 lab=ibf}
+N 380 100 300 100 {lab=gatep}
+N 300 100 220 100 {lab=gatep}
 C {lab_pin.sym} 420 100 0 1 {name=p31 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M2 l=0.13u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M2 l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 0 1120 70 {lab=rf_n}
 N 1120 130 1120 300 {lab=vss}
-C {lab_pin.sym} 1080 100 0 0 {name=p33 lab=ibf}
+N 1080 100 1000 100 {lab=gaten}
+N 1000 100 920 100 {lab=gaten}
 C {lab_pin.sym} 1120 100 0 1 {name=p35 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 10 1620 40 {lab=diode_drain}
@@ -102,3 +104,19 @@ C {lab_pin.sym} 1970 70 0 1 {name=p48 lab=vss}
 C {lab_pin.sym} 1930 100 0 0 {name=p49 lab=vss}
 C {lab_pin.sym} 1970 130 0 1 {name=p50 lab=vss}
 C {lab_pin.sym} 1970 100 0 1 {name=p51 lab=vss}
+T {C3 and C4, 8 by 8 um (about 100 fF): each sink's gate follows the opposite output, so the sink pulls harder on its own output's down-swing and the follower's current swings less. More capacitance lifts the tank's Q through the cross loop, so the tank compresses at a smaller swing. 10 by 10 um gave 0.5 dB more gain but OP1dB 0.3 dB lower at slow_hot, and 7 by 7 um lost 0.1 dB of OP1dB there} -300 210 0 0 0.2 0.2 {}
+T {R5 and R6, rsil 1/10 um (about 80 ohm), bias each gate from ibf. So low a resistance lets the gate lead the opposite output at 24 GHz, and the sink then takes part of the emitter's capacitive current too. With 5 kohm OP1dB was 1 dB lower, with 44 and 150 ohm 0.2 dB lower} -300 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 160 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+N 220 100 220 130 {lab=gatep}
+C {lab_pin.sym} 220 190 0 0 {name=p54 lab=rf_n}
+C {sg13g2_pr/rsil.sym} 300 160 0 0 {name=R5 w=1e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+N 300 100 300 130 {lab=gatep}
+C {lab_pin.sym} 300 190 0 1 {name=p55 lab=ibf}
+C {lab_pin.sym} 300 100 0 1 {name=p56 lab=gatep}
+C {sg13g2_pr/cap_cmim.sym} 920 160 0 0 {name=C4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+N 920 100 920 130 {lab=gaten}
+C {lab_pin.sym} 920 190 0 0 {name=p57 lab=rf_p}
+C {sg13g2_pr/rsil.sym} 1000 160 0 0 {name=R6 w=1e-6 l=10e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+N 1000 100 1000 130 {lab=gaten}
+C {lab_pin.sym} 1000 190 0 1 {name=p58 lab=ibf}
+C {lab_pin.sym} 1000 100 0 1 {name=p59 lab=gaten}
