@@ -726,3 +726,37 @@ base-collector junction at the LO peaks limits the port there. At slow_hot the t
 nodes carry 139 mV of twice-LO common mode at 43.2 GHz, since the tank's common-mode
 resonance lies near 28 GHz, and the image at 19.2 GHz is half the wanted tone, so the
 followers and the quad spend headroom on tones other than 24 GHz.
+
+A gate sink with gain on the MOS corner
+---------------------------------------
+
+To give the secondary gate the 55 mV between slow and fast MOS at 105 C that the null
+wants, a degenerated NMOS sink (40/1 um over about 0.45 kohm) was added on vb2, its
+gate on a divider of a Vbe of its own. It gave 48 mV hot and mended the fast hot
+crossing (0.238 against 0.301), but it also multiplies its own Vbe by the node's
+resistance over its source resistor, so vb2 moved 22 to 28 mV between the wcs and
+bcs corners against 7 mV before, and the fast, cold, low-supply crossing with wcs
+passives rose to 0.55 to 0.69 in low-power (ds_null, crossings configuration,
+extracted signal path). Three sizings were tried and the sink was taken out. Any
+extra sink on vb2 must also be fed through RV2 from a larger MPV2A, or the Vbe
+reference collapses.
+
+Tank capacitors moved to each node
+----------------------------------
+
+At slow_hot the tank nodes carried 139 mV of twice-LO common mode at 43.2 GHz, since a
+cross capacitor is invisible to common mode and the common-mode resonance lay near
+28 GHz. The tuning capacitance now goes from each tank node to vss (two 4.0 um
+cmim), which keeps the differential tuning and lets the common mode see it. OP1dB at
+slow_hot rose from -4.11 to -3.82 dBm and the low-power gain there from -0.69 to
++0.22 dB (compression and upconv benches, extracted signal path). Sized from the
+cross capacitor's area (4.1 um), the extracted block tuned 0.13 GHz low, because the
+new Metal5 and TopMetal1 routes bring their own capacitance.
+
+Second capacitor lost a resistor's mask hint
+--------------------------------------------
+
+With the resistors placed before two identical cap_cmim cells in lc_load's script,
+Magic wrote only R1's EXTBlock hint into the GDS, and LVS saw one rppd in place of
+two. The hint list itself was right. Placing both capacitors before the resistors
+writes both hints.
