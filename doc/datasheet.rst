@@ -11,9 +11,9 @@ frames.
 ::
 
    if_p/n ──> if_input ──> mixer_core ─────────────> tank ──> ef_buffer ──> rf_p/n
-              100 ohm,     primary pair   ┐  npn13G2  0.45 nH   npn13G2      100 ohm diff
-              DC blocks    secondary pair ├─> quad    half      followers
-                           (own Ls1, Ls2) ┘    ^      coils
+              100 ohm,     primary pair   ┐  npn13G2  0.45 nH   push-pull    100 ohm diff
+              DC blocks    secondary pair ├─> quad    half      npn13G2
+                           (own Ls1, Ls2) ┘    ^      coils     followers
    lo_p/n ──> lo_input ────────────────────────┘
    en, hl ──> mixer_ctrl ──> bias_gen ──> gate, LO-base and follower biases
 
@@ -55,8 +55,8 @@ Operating modes
 ====  ====  ================  ==============================================
 en    hl    Mode              What runs
 ====  ====  ================  ==============================================
-1     1     High-linearity    Pairs 2.5 mA a side, followers 6 mA each
-1     0     Low-power         Pairs 2.0 mA a side, followers 2 mA each
+1     1     High-linearity    Pairs 2.5 mA a side, follower sinks 5.3 mA each
+1     0     Low-power         Pairs 2.0 mA a side, follower sinks 1.5 mA each
 0     x     Power-down        Reference stopped, gate biases at vss, LO-base
                               and follower sinks open
 ====  ====  ================  ==============================================

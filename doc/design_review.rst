@@ -260,11 +260,13 @@ A finding whose test is not built yet names the pending entry that holds it open
      - The tank peaked at 23.15 to 23.5 GHz at typical and 22.25 to 22.55 GHz at
        slow_hot, and lc_load's row could not see it.
      - serious
-     - C1 cut to 2.85 um with delta falling cold (R24). The tank peaks at 24.14 GHz
-       at typical and 23.04 to 25.30 GHz over the corners, where the cmim and HBT
-       corners and temperature move it 1.1 GHz either way, so the 0.8 GHz window
-       is missed (signoff/pending). lc_load's bench takes the load measured in the
-       whole extracted circuit, and its window is 23.5 to 24.6 GHz.
+     - The tank is tuned by a 4.0 um cmim from each node to vss in place of the
+       cross capacitor, with delta falling cold (R24). The tank peaks at 24.14 to
+       24.28 GHz at typical and 23.21 to 25.37 GHz over the corners, where the cmim
+       and HBT corners and temperature move it about 1.1 GHz either way, so the
+       0.8 GHz window is missed at fast_cold (signoff/pending). lc_load's bench
+       takes the load measured in the whole extracted circuit, and its window is
+       23.5 to 24.6 GHz.
      - Rows tank_peak_typ and tank_peak (stability bench, quad switched by a DC
        offset on its bases); lc_load's row tank_resonance.
    * - R37

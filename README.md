@@ -1,12 +1,12 @@
 # Prolinea
 
-Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives a 100 ohm differential load. The transconductance stage uses improved derivative superposition: a primary MOS pair in strong inversion and a secondary pair in moderate inversion, each with its own source-degeneration coil, sized so that their third-order transconductance cancels. An npn13G2 quad takes the LO, a 24 GHz LC tank centre-tapped to the supply loads it, and npn13G2 emitter followers drive the output. A temperature-flat bias generator and small control logic serve the duty-cycled radar frames. The core, both pairs and the quad, is drawn in common centroid, and the whole signal path is drawn and signed off extracted.
+Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives a 100 ohm differential load. The transconductance stage uses improved derivative superposition: a primary MOS pair in strong inversion and a secondary pair in moderate inversion, each with its own source-degeneration coil, sized so that their third-order transconductance cancels. An npn13G2 quad takes the LO, a 24 GHz LC tank centre-tapped to the supply loads it, and push-pull npn13G2 emitter followers drive the output: each follower's NMOS sink is driven from the opposite output through a small MIM capacitor, so it pulls harder on its own output's down-swing. A temperature-flat bias generator and small control logic serve the duty-cycled radar frames. The core, both pairs and the quad, is drawn in common centroid, and the whole signal path is drawn and signed off extracted.
 
 ```
  if_p/n ──> if_input ──> mixer_core ─────────────> tank ──> ef_buffer ──> rf_p/n
-            100 ohm,     primary pair   ┐  npn13G2  0.45 nH   npn13G2       100 ohm diff
-            DC blocks    secondary pair ├─> quad    half      followers
-                         (own Ls1, Ls2) ┘    ^      coils,
+            100 ohm,     primary pair   ┐  npn13G2  0.45 nH   push-pull     100 ohm diff
+            DC blocks    secondary pair ├─> quad    half      npn13G2
+                         (own Ls1, Ls2) ┘    ^      coils,    followers
  lo_p/n ──> lo_input ────────────────────────┘      lc_load
  en, hl ──> mixer_ctrl ──> bias_gen ──> gate, LO-base and follower biases
 ```
