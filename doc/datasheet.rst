@@ -3,8 +3,8 @@ Prolinea datasheet
 
 Prolinea is a 24 GHz up-conversion mixer for the transmit path of an automotive
 radar on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives
-a 100 ohm differential load. Its transconductance stage uses improved derivative
-superposition, so you get a high output compression point from one 1.5 V supply.
+a 100 ohm differential load from one 1.5 V supply. Its transconductance stage uses
+improved derivative superposition, and push-pull emitter followers drive the port.
 You select the range with ``hl`` and power the mixer down with ``en`` between radar
 frames.
 
@@ -86,25 +86,27 @@ Load                       100 to 120 ohm differential
 =========================  ==================================================
 
 The figures of the rows come from the CI run, and those of the lowest LO level from
-runs of the compression bench at slow_hot on the same tree. The window is set by the quad's breakdown and by its saturation. In the kit's model
+runs of the compression bench at slow_hot on the same clone (``signoff sim``,
+extracted signal path). The window is set by the quad's breakdown and by its saturation. In the kit's model
 the quad's base current reverses at 1.606 to 1.614 V at the fast corners, so the
 quad's collector-emitter voltage must stay at most 1.6 V at the 1 dB point. It is
 largest fast and cold, with the highest LO level, load and IF drive. At the other
 edge, the OP1dB is least slow and hot with the lowest load and the highest LO level,
 where the quad saturates on the LO peaks. Do not drive the IF harder than -10 dBm
-available: at fast_cold the quad reaches 1.65 V at -8 dBm. The row reads the worse of
-the two sweep steps around the 1 dB point, which at fast_cold lies at -11.7 dBm in,
-so the -10 dBm step (1.594 V) sets the figure.
+available: at fast_cold with +3 dBm LO into 120 ohm the quad reaches 1.591 V at
+-8 dBm, 9 mV from the limit. The row reads the worse of the two sweep steps around
+the 1 dB point, which there lies at -11.2 dBm in, so the -10 dBm step (1.498 V) sets
+the figure.
 
 =================================  ============  =========  ==========  =========================
 Edge                               Corner        Figure     Limit       Run
 =================================  ============  =========  ==========  =========================
-+3 dBm LO into 120 ohm, hl=1       fast_cold     1.595 V    1.6 V       quad_vce_window
-+3 dBm LO into 120 ohm, hl=0       fast_cold     1.502 V    1.6 V       quad_vce_window
-+3 dBm LO, 100 ohm, 5 samples      slow_hot      -5.94 dBm  -6 dBm      op1db_mismatch_lo_high
--3 dBm LO, 100 ohm, hl=1           slow_hot      -4.44 dBm  -6 dBm      compression bench
--3 dBm LO, gain at -24 dBm, hl=1   slow_hot      +0.74 dB   0 dB        compression bench
--3 dBm LO, gain at -24 dBm, hl=0   slow_hot      -1.80 dB   -3 dB       compression bench
++3 dBm LO into 120 ohm, hl=1       fast_cold     1.498 V    1.6 V       quad_vce_window
++3 dBm LO into 120 ohm, hl=0       fast_cold     1.213 V    1.6 V       quad_vce_window
++3 dBm LO, 100 ohm, 5 samples      slow_hot      -4.30 dBm  -6 dBm      op1db_mismatch_lo_high
+-3 dBm LO, 100 ohm, hl=1           slow_hot      -3.92 dBm  -6 dBm      compression bench
+-3 dBm LO, gain at -24 dBm, hl=1   slow_hot      +3.74 dB   0 dB        compression bench
+-3 dBm LO, gain at -24 dBm, hl=0   slow_hot      -0.74 dB   -3 dB       compression bench
 =================================  ============  =========  ==========  =========================
 
 Performance
@@ -113,7 +115,9 @@ Performance
 Every figure below is the worst over the five corners of the sign-off (typical, and
 slow_cold, fast_hot, slow_hot and fast_cold as in the table of corners), with the
 corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on commit
-8cb19bb, from ``signoff run signoff/prolinea.toml``. The source column says what was
+59b3672, from ``signoff run signoff/prolinea.toml``, except the port's OIP3, which
+comes from ``signoff sim`` of the twotone bench on the same clone (that commit's
+configuration had lost the row that runs it). The source column says what was
 simulated. The whole-circuit benches integrate trapezoidally at a relative tolerance
 of 1e-4 (the enable runs at 1e-3, read against a reference run of their own).
 "Extracted" means the drawn signal path from its layouts (mixer_core, ef_buffer,
@@ -132,73 +136,79 @@ each corner to block runs of the same CI run.
      - Source
    * - Conversion gain, -20 dBm IF, high-linearity
      - at least 0 dB
-     - +1.65 dB
+     - +4.83 dB
      - slow_hot
      - extracted
    * - Conversion gain, -20 dBm IF, low-power
      - at least -3 dB
-     - -1.24 dB
+     - +0.22 dB
      - slow_hot
      - extracted
    * - Output P1dB, high-linearity
      - at least -6 dBm
-     - -4.88 dBm
+     - -3.83 dBm
      - slow_hot
      - extracted
    * - Output P1dB, 5 mismatch samples, high-linearity
      - at least -6 dBm
-     - -3.93 dBm
+     - -3.16 dBm
      - slow_cold
      - extracted
    * - Quad Vce at the 1 dB point
      - at most 1.6 V
-     - 1.491 V
+     - 1.494 V
      - fast_cold
      - extracted
    * - OIP3, two tones 10 MHz apart, high-linearity (stretch)
      - at least +8 dBm
-     - +6.02 dBm, missed
+     - +6.42 dBm, missed
      - slow_hot
      - model
+   * - OIP3 at the port, tones at 2.4 and 2.5 GHz, -20 dBm each, high-linearity
+       (the project's own row)
+     - at least +8 dBm
+     - +6.02 dBm, missed
+     - slow_hot (+7.75 dBm at typical)
+     - extracted
    * - Supply power, high-linearity
      - at most 30 mW
-     - 28.55 mW
+     - 26.49 mW
      - typical
      - extracted
    * - Supply power, low-power
      - at most 15 mW
-     - 14.85 mW
+     - 13.33 mW
      - typical
      - extracted
    * - Enable edge to RF within 1 dB
      - at most 100 ns
-     - 38.8 ns
+     - 38.3 ns
      - slow_hot, low-power
      - extracted
    * - Power-down supply current
      - at most 10 uA
-     - 4.12 uA
+     - 4.21 uA
      - fast_hot
      - extracted
    * - LO leakage at the RF port, 0 dBm LO, 10 mismatch samples
      - at most -20 dBm
-     - -25.7 dBm
+     - -29.0 dBm
      - typical
      - extracted
    * - Least real admittance at the tank nodes, 1 to 100 GHz
      - at least 0 mS
-     - 0.511 mS
+     - 0.723 mS
      - fast_cold, low-power
      - extracted
    * - Bias start-up, supply ramp and en edge
      - at most 100 ns
-     - 64.6 ns
-     - slow_hot
+     - 78.1 ns
+     - slow_cold
      - schematic
    * - Model against transistors, conversion gain
      - within 1 dB
-     - 0.45 dB
-     - slow_hot, low-power
+     - 0.29 dB
+     - fast_cold, low-power
      - model and extracted
    * - Control logic bench and unknown-input test
      - 0 failures
@@ -214,9 +224,9 @@ each corner to block runs of the same CI run.
 The gain, OP1dB and Vce rows hold in the high-linearity range at every corner, the
 gain, enable, leakage and conductance rows in both ranges. Supply power is set at the
 typical corner and power-down current at fast_hot. At the typical corner in the
-high-linearity range the gain is +7.29 dB, the lower sideband is 8.1 dB below the
-upper one at the output, and the OP1dB is -2.5 dBm. The low-power range has no
-compression row, and its OP1dB is -8.5 dBm at typical and -11.4 dBm at slow_hot
+high-linearity range the gain is +10.17 dB, the lower sideband is 10.2 dB below the
+upper one at the output, and the OP1dB is -1.55 dBm. The low-power range has no
+compression row, and its OP1dB is -12.50 dBm at typical and -13.98 dBm at slow_hot
 (compression bench, extracted signal path, ``make compression-plot``).
 
 Corners
@@ -232,24 +242,61 @@ slow_hot    ss   1.43 V  105 C        wcs
 fast_cold   ff   1.58 V  -40 C        bcs
 ==========  ===  ======  ===========  =============
 
+Output stage
+------------
+
+The tank is two 0.45 nH half coils from the collectors to vdd, tuned by a 4.0 um MIM
+capacitor from each collector to vss and damped by 1.2 kohm from each collector to
+vdd. Tuning each node to ground, not across the tank, lets the common mode at twice
+the LO frequency, which the quad puts on both collectors alike, see the tuning
+capacitance too. The followers are npn13G2 emitter followers with NMOS sinks driven
+in push-pull: each sink's gate is fed from the opposite output through a 100 fF MIM
+capacitor and biased from the sink reference through 80 ohm of rsil, so a sink pulls
+harder on its own output's down-swing. The sinks carry 5.3 mA each in high-linearity
+and 1.5 mA in low-power, 12 times the reference diode's current.
+
+The table gives the followers' gain from tank to port at the reference step and how
+far the tank itself has compressed when the port is 1 dB down, high-linearity,
+0 dBm LO into 100 ohm (compression bench, extracted signal path, the CI run). The
+followers give the rest of the port's 1 dB.
+
+==========  ==========  =================  =============================
+Corner      OP1dB       Follower gain      Tank compression at the port's
+                                           1 dB point
+==========  ==========  =================  =============================
+typical     -1.55 dBm   0.81 V/V           0.39 dB
+slow_cold   -2.37 dBm   0.79 V/V           0.44 dB
+fast_hot    -0.37 dBm   0.83 V/V           0.30 dB
+slow_hot    -3.83 dBm   0.76 V/V           0.50 dB
+fast_cold   +0.26 dBm   0.84 V/V           0.03 dB
+==========  ==========  =================  =============================
+
+The class-A followers of the release before gave 0.67 V/V at typical and the tank
+compressed 0.34 to 0.55 dB at the port's 1 dB point. The cross drive also lifts the
+tank's Q, so the tank's peak moves about 1.1 GHz either way over the corners (24.14
+to 24.28 GHz at typical, 23.21 GHz at slow_hot and 25.37 GHz at fast_cold, stability
+bench with the quad switched by a DC offset on its bases).
+
 Compression and spectrum
 ------------------------
 
 .. image:: img/compression.png
 
-Output power and conversion gain against the available IF power, at typical and at
-slow_hot, the corner of least gain, in both ranges (compression bench, extracted
-signal path, ``make compression-plot`` on the tree of the CI run).
-A circle marks each 1 dB point. The sweep jumps from its reference step at -24 dBm
-to -16 dBm. The low-power range has no compression row, and its OP1dB is -8.5 dBm
-at typical and -11.4 dBm at slow_hot.
+Output power against the available IF power, and the gain at the port and at the
+tank each against its own small-signal value, at typical and at slow_hot, the corner
+of least gain, in both ranges (compression bench, extracted signal path,
+``make compression-plot`` on commit 3e71651). The tank's gain is its differential
+voltage across the quad's collectors against the IF. A circle marks each 1 dB point.
+The sweep jumps from its reference step at -24 dBm to -16 dBm in high-linearity and
+to -20 dBm in low-power. The low-power range has no compression row, and its OP1dB is
+-12.50 dBm at typical and -13.98 dBm at slow_hot.
 
 .. image:: img/upconv_spectrum.png
 
 Output spectrum for a -20 dBm IF tone at the typical corner in the high-linearity
-range (upconv bench, extracted signal path, ``make upconv`` on the tree of the CI
-run). The upper sideband is at -12.7 dBm, the lower sideband at -20.8 dBm and the LO
-at -49.3 dBm.
+range (upconv bench, extracted signal path, ``make upconv`` on commit 3e71651). The
+upper sideband is at -9.8 dBm, the lower sideband at -20.0 dBm and the LO at
+-51.4 dBm.
 
 Gain against temperature
 ------------------------
@@ -258,22 +305,22 @@ Gain against temperature
 
 Conversion gain for a -20 dBm IF tone at the typical process and 1.5 V from -40 to
 105 C in both ranges (upconv bench, extracted signal path, ``make gain-temp-plot``
-on the tree of the CI run). The bias currents are flat with temperature, so the gain
+on commit 3e71651). The pairs' bias currents are flat with temperature, so the gain
 follows the pairs' mobility and falls about 0.03 dB/K.
 
 ===========  ================  ==========  ==============  ==============
 Temperature  High-linearity    Low-power   Power, hl=1     Power, hl=0
 ===========  ================  ==========  ==============  ==============
--40 C        +9.12 dB          +4.89 dB    28.16 mW        14.59 mW
-0 C          +8.07 dB          +4.20 dB    28.40 mW        14.75 mW
-27 C         +7.29 dB          +3.66 dB    28.55 mW        14.85 mW
-65 C         +6.10 dB          +2.82 dB    28.75 mW        15.00 mW
-105 C        +4.74 dB          +1.82 dB    28.96 mW        15.15 mW
+-40 C        +11.75 dB         +6.53 dB    26.28 mW        13.28 mW
+0 C          +10.89 dB         +5.76 dB    26.39 mW        13.30 mW
+27 C         +10.17 dB         +5.12 dB    26.49 mW        13.33 mW
+65 C         +9.00 dB          +4.08 dB    26.63 mW        13.40 mW
+105 C        +7.61 dB          +2.85 dB    26.79 mW        13.50 mW
 ===========  ================  ==========  ==============  ==============
 
 If your transmit chain needs a flat output power, plan a gain trim or power control
 of about 4 dB over temperature. The supply power rises with heat. The specification
-sets it at 27 C, and at 105 C the low-power range draws 15.15 mW.
+sets it at 27 C, and at 105 C the low-power range draws 13.50 mW.
 
 Wiring resistance
 -----------------
@@ -294,12 +341,40 @@ Derivative-superposition null
 
 The first, second and third derivatives of the pairs' drain current against a step
 of both gate voltages from their bias, at -40, 27 and 105 C (ds_null bench,
-slow_cold, typical and fast_hot, high-linearity, extracted core,
-``make ds-null-plot``). The secondary pair's gm3 cancels the primary's at the bias
+slow_cold, typical and fast_hot, high-linearity, extracted signal path,
+``make ds-null-plot`` on commit 3e71651). The secondary pair's gm3 cancels the primary's at the bias
 point. The project holds gm3 of both pairs together to at most 0.3 of the primary's
 alone at every corner in both ranges, and at the slow cold and fast cold crossings
-of process and temperature from 1.43 to 1.58 V. It misses at fast MOS, 105 C and wcs
-passives (Open items).
+of process and temperature from 1.43 to 1.58 V. It misses by 0.001 at fast MOS,
+1.43 V, 105 C and wcs passives, in one of five mismatch samples at slow_hot (0.370),
+and at two slow MOS cases at 105 C with bcs passives in the supply table (Open
+items).
+
+Derivative superposition at the port
+------------------------------------
+
+The table compares the port's figures with the secondary pair working and with its
+gate bias tied to vss, a test patch applied to a copy of the design, so that the
+transconductance stage is the primary pair alone (``make ds-benefit`` on commit
+3e71651, twotone, compression and upconv benches, high-linearity, extracted signal
+path). OIP3 is for two IF tones at 2.4 and 2.5 GHz at -20 dBm each.
+
+========  ===========  =======================  =======================  ==========
+Corner    Figure       With the secondary pair  Secondary gate grounded  Difference
+========  ===========  =======================  =======================  ==========
+typical   OIP3 (dBm)   +7.75                    +8.03                    -0.28
+typical   OP1dB (dBm)  -1.55                    -1.48                    -0.07
+typical   Gain (dB)    +10.17                   +9.34                    +0.83
+slow_hot  OIP3 (dBm)   +6.02                    +5.93                    +0.09
+slow_hot  OP1dB (dBm)  -3.83                    -3.97                    +0.14
+slow_hot  Gain (dB)    +4.83                    +4.65                    +0.17
+========  ===========  =======================  =======================  ==========
+
+At the port the secondary pair buys 0.2 to 0.8 dB of gain and moves OIP3 and OP1dB by
+less than 0.3 dB either way, so the port's linearity is set by the output stage
+(the tank and the followers), not by the transconductance stage. Because grounding
+the secondary gate moves the port's OIP3 by less than 1 dB at typical, no planted
+fault is aimed at the two-tone row.
 
 Model
 -----
@@ -323,26 +398,29 @@ noise at RF and the noise figure (NF) are estimates.
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +7.32        +7.29                0.03   +7.77   -2.8    -155.1       11.5
-slow_cold   +6.54        +6.37                0.17   +6.79   -3.8    -157.2       10.3
-fast_hot    +7.23        +7.30                0.07   +8.56   -2.0    -153.6       13.2
-slow_hot    +1.80        +1.65                0.15   +6.02   -4.6    -157.9       14.3
-fast_cold   +10.79       +10.79               0.00   +9.15   -1.4    -154.0       9.2
+typical     +10.25       +10.17               0.07   +8.94   -1.6    -152.0       11.7
+slow_cold   +10.52       +10.43               0.09   +8.13   -2.4    -153.4       10.1
+fast_hot    +8.51        +8.40                0.11   +9.45   -1.0    -151.8       13.7
+slow_hot    +4.91        +4.83                0.08   +6.42   -4.1    -154.6       14.5
+fast_cold   +11.43       +11.22               0.22   +9.70   -0.8    -153.4       9.1
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 Corner      Gain, model  Gain, whole circuit  Error  OIP3    OP1dB   Noise at RF  NF
             dB           dB                   dB     dBm     dBm     dBm/Hz       dB
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
-typical     +3.88        +3.66                0.22   +2.13   -8.4    -158.3       11.8
-slow_cold   +2.57        +2.34                0.23   +0.91   -9.6    -160.9       10.5
-fast_hot    +4.42        +4.22                0.20   +3.11   -7.5    -156.1       13.4
-slow_hot    -0.79        -1.24                0.45   -0.30   -10.9   -160.3       14.5
-fast_cold   +6.67        +6.48                0.19   +3.49   -7.1    -157.9       9.4
+typical     +5.32        +5.12                0.20   -1.71   -12.3   -156.4       12.3
+slow_cold   +5.05        +4.90                0.15   -2.95   -13.6   -158.1       10.8
+fast_hot    +4.44        +4.21                0.22   -0.04   -10.6   -155.5       14.1
+slow_hot    +0.46        +0.22                0.24   -2.97   -13.5   -158.7       14.8
+fast_cold   +7.34        +7.04                0.29   -0.50   -11.1   -156.8       9.8
 ==========  ===========  ===================  =====  ======  ======  ===========  ====
 
-The model's LO feedthrough of the balanced circuit is -47.4 dBm at worst
-(slow_cold, high-linearity).
+The model's LO feedthrough of the balanced circuit is -47.1 dBm at worst
+(slow_cold, high-linearity). The model's OIP3 in high-linearity meets the stretch
++8 dBm at four corners and misses at slow_hot. It leaves out the quad's own
+distortion, and it reads higher than the port's two-tone bench on transistors
+(+8.94 against +7.75 dBm at typical, with tones 10 against 100 MHz apart).
 
 The OIP3 takes the third-order products of the drain current from the two-tone run
 and those of the followers from their compression, added in phase. The quad's own
@@ -364,7 +442,7 @@ point-symmetric about the quad's centre, so each collector net couples to both L
 nets alike. The core is clean in the kit's DRC deck and matches its schematic in
 LVS (``signoff run signoff/mixer_core.toml`` in the same CI run).
 
-The follower buffer, the tank's resistors and capacitor and both input networks are
+The follower buffer, the tank's resistors and capacitors and both input networks are
 drawn too, each clean in the kit's DRC deck, matched in LVS and held by one row of
 its own on the extracted block (signoff/ef_buffer.toml, lc_load.toml, lo_input.toml
 and if_input.toml in the same CI run). The coils are lumped models with a quality
@@ -373,24 +451,24 @@ factor of 12, and the bias generator and control logic are not drawn.
 ========== ================  =================================================
 Block      Size              Matching
 ========== ================  =================================================
-ef_buffer  31.6 by 39.6 um   followers and dampers mirror-symmetric; two rows of
-                             4 um fingers, each sink quadrant a run of 15, the
-                             sinks crossed by quadrant, a diode finger at the
-                             centre of each row, a dummy at each end of each row
-lc_load    14.6 by 18.5 um   resistors mirror-symmetric, capacitor on the axis
+ef_buffer  31.6 by 54.6 um   followers, dampers, cross capacitors and gate
+                             resistors mirror-symmetric; two rows of 4 um fingers,
+                             each sink quadrant a run of 12, the sinks crossed by
+                             quadrant, a diode finger at the centre of each row, a
+                             dummy at each end of each row
+lc_load    14.6 by 23.7 um   resistors and capacitors mirror-symmetric
 lo_input   72.1 by 60.6 um   mirror-symmetric, lop and lon alike
 if_input   56.6 by 144.6 um  mirror-symmetric, both halves of each gate pair
                              alike
 ========== ================  =================================================
 
-The performance table simulates all five blocks extracted. Their wiring tunes the
-tank lower than the schematics did, so the tank's cross capacitor is 2.5 fF smaller
-(3.25 um square) and its damping resistors are 1.2 kohm, and the LO-base offset
-(delta) comes from one rsil strip, 0.057 V at fast_cold and 0.121 V at slow_hot, to
-keep the quad out of saturation on +3 dBm LO peaks behind the extracted buffer. The
-buffer's sinks are drawn in 4 um fingers, each sink quadrant a run of 15, so the
-extracted buffer has 68 transistors and rf_p and rf_n carry 5.3 fF of wiring each
-and 0.52 fF between them. The wires between blocks (the LO and collector routes, the
+The performance table simulates all five blocks extracted. The tank is tuned in the
+whole extracted circuit by a 4.0 um cmim from each node to vss, with 1.2 kohm
+dampers, and the LO-base offset (delta) is the drop of one rsil strip carrying a PTAT
+current less a flat share, 0.028 V at fast_cold and 0.101 V at slow_hot, so that it
+holds the quad's Vce cold and keeps the quad out of saturation on +3 dBm LO peaks
+hot. The buffer's sinks are drawn in 4 um fingers, each sink quadrant a run of 12,
+and its extracted netlist carries 74 fF of wiring. The wires between blocks (the LO and collector routes, the
 RF and bias lines) stay estimates in the top until a top-level layout exists.
 
 .. image:: img/ef_buffer_layout.png
@@ -407,23 +485,32 @@ Open items
 These items are not met or not built, and stand in signoff/pending or are stated
 here plainly.
 
-- The null misses at fast MOS, 105 C and wcs passives: 0.431 and 0.367 at 1.43 V
-  in the two ranges and 0.366 and 0.303 at 1.50 V (signoff/crossings.toml in the
-  same CI run). The 20 mV more delta at slow_hot that holds the OP1dB with +3 dBm LO
-  behind the extracted buffer raised them from 0.384, 0.309 and 0.316, and at 1.58 V
-  the high-linearity figure from 0.251 to 0.301 (``make ds-null-supply``,
-  doc/crossings.rst). There the secondary pair's gm3 cannot reach the primary's at
-  any gate bias, and a larger secondary pair needs the core redrawn. The project's
-  null row holds at the five corners and at the slow cold and fast cold crossings.
+- The output stage's rows of the project's own miss at slow_hot: OP1dB -3.83 dBm
+  against -3 dBm, and the port's OIP3 +6.02 dBm against +8 dBm (+7.75 dBm at
+  typical). The tank's peak misses its 0.8 GHz window at fast_cold (25.37 GHz) and
+  at fast_hot in high-linearity (24.82 GHz). Each has its attempts in
+  signoff/pending.
+- The null misses by 0.001 at fast MOS, 1.43 V, 105 C and wcs passives (0.301 in
+  high-linearity, signoff/crossings.toml in the same CI run), in one of five
+  mismatch samples at slow_hot (0.370), and at slow MOS, 105 C, bcs passives at
+  1.58 V (0.481, high-linearity) and 1.50 V (0.301, low-power) in the supply table
+  (``make ds-null-supply``, doc/crossings.rst). At 105 C slow MOS wants the
+  secondary gate about 55 mV above fast MOS, and the gate follows the MOS corner by
+  only 4 mV there.
+- The secondary gate's reference current is two thirds PTAT, so it reads 538.6 and
+  548.6 uA at fast_hot against the 491.2 and 495.7 uA of the rows that hold it within
+  1.2 of typical. Rows of their own hold it within 0.85 to 1.2 of the typical
+  process at each temperature, and those are met.
 - The gain at slow_hot with the wiring's resistance extracted is an estimate, about
   0.4 dB below the table (Wiring resistance above).
-- The stretch row oip3_hl is missed at slow_hot (+6.02 dBm), slow_cold
-  (+6.79 dBm) and typical (+7.77 dBm) and met at the other two corners. It gates nothing.
+- The stretch row oip3_hl is missed at slow_hot (+6.42 dBm) and met at the other
+  four corners. It gates nothing.
 - The noise figures are estimates from the transconductance stage alone.
 - The low-power range has no compression row.
-- The worst LO leakage sample of ten is 5.7 dB inside the limit. A 100-sample
+- The worst LO leakage sample of ten is 9.0 dB inside the limit. A 100-sample
   sweep (``make mismatch``) was last run before the secondary gate was pulled
   toward a MOS diode, and its worst sample was then 3.7 dB inside.
 - The crossing tables in doc/crossings.rst were run before the secondary gate
-  changes, and the supply table before the signal path was extracted. Only the rows
-  kept in signoff/crossings.toml were run on this tree.
+  changes. The supply table was run on the working tree of the push-pull and null
+  changes before they were committed, and the rows kept in signoff/crossings.toml in
+  the CI run.

@@ -760,3 +760,23 @@ With the resistors placed before two identical cap_cmim cells in lc_load's scrip
 Magic wrote only R1's EXTBlock hint into the GDS, and LVS saw one rppd in place of
 two. The hint list itself was right. Placing both capacitors before the resistors
 writes both hints.
+
+Output stage rows lost in a configuration edit
+----------------------------------------------
+
+Commit 42769b8 lost the output stage's rows of the project's own (op1db_hl_margin to
+oip3_port) from signoff/prolinea.toml, because an edit of the null's rows restored
+that file from a copy taken before the rows were added. The clean-clone CI run of
+commit 59b3672 therefore did not judge them, and signoff ended FAIL on the three
+pending rows under which nothing failed. Commit 3e71651 puts the rows back. Their
+figures in the README come from the same CI run's records, and the two-tone figure
+from a run of its bench on the same clone.
+
+Fast hot secondary window from a short sweep
+--------------------------------------------
+
+The first sweep of the secondary gate's offset at fast_hot in high-linearity had no
+run above 0 mV, so its window's upper bound was the sweep's end, 65.3 uA, not an edge
+of the null. The final circuit sits at 70.3 uA there, where the null is 0.067. The
+sweep was run again on this tree from -40 to +80 mV, and the null held at both ends
+(0.138 and 0.132), so the bounds are now those ends.
