@@ -84,7 +84,7 @@ The derivative-superposition null holds in both ranges at the five corners and a
 
 ## Drawn blocks
 
-Every block of the signal path but the bias generator and the control logic is drawn, each by its own Magic script in layout/, and `make layout` builds every GDS and picture. Each drawn block has its own configuration of kind analog (signoff/BLOCK.toml) that takes it through the kit's DRC, LVS against its schematic, capacitance extraction and one row on the extracted block at the five corners. The centroid check covers the core's pairs and quad and the buffer's sink row, and each has a planted layout fault that the check catches. signoff/prolinea.toml simulates all five drawn blocks extracted, and lists only bias_gen, mixer_ctrl and the kit's cells as simulated from their netlists. The wires between blocks (the LO and collector routes the tank is tuned with, the RF and bias lines) stay estimates in the top until a top-level layout exists.
+Every block of the signal path but the bias generator and the control logic is drawn, each by its own Magic script in layout/, and `make layout` builds every GDS and picture. Each drawn block has its own configuration of kind analog (signoff/BLOCK.toml) that takes it through the kit's DRC, LVS against its schematic, capacitance extraction and its own rows on the extracted block at the five corners. The centroid check covers the core's pairs and quad and the buffer's sink row, and each has a planted layout fault that the check catches. signoff/prolinea.toml simulates all five drawn blocks extracted, and lists only bias_gen, mixer_ctrl and the kit's cells as simulated from their netlists. The wires between blocks (the LO and collector routes the tank is tuned with, the RF and bias lines) stay estimates in the top until a top-level layout exists.
 
 | Block | Size | Matching | Row of its own configuration | Worst, extracted |
 |---|---|---|---|---|
