@@ -104,7 +104,7 @@ The figures come from `signoff run` of each configuration in the clean-clone CI 
 
 ![if_input layout, from make layout](doc/img/if_input_layout.png)
 
-CI took 20 min 53 s on 8 cores in the clean-clone run of commit 59b3672 (`bash .ci/run` with an empty HOME, timed with `time`: 124 minutes of user CPU, 1.2 of system). It printed 9 passed, 1 failed, because that commit's signoff/pending still listed three rows that an edit had dropped from prolinea.toml, so signoff ended FAIL on them; commit 3e71651 puts the rows back and lists the run's real misses, and was not run through a whole CI again. `signoff run signoff/prolinea.toml` took 1211 s (851 s of rows and 360 s of planted faults), and the other configurations ran beside it (crossings.toml 67 s, mixer_core.toml 53 s, ef_buffer.toml 36 s, if_input.toml 28 s, lc_load.toml 27 s, lo_input.toml 26 s). By the file times of their run folders the spec runs spent 105 minutes of one core: compression 33, enable 28, the model bench 23 and upconv 7. The longest single runs are the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. The twotone bench did not run in that CI run; alone it takes about a minute at each of its two corners. The run before (commit 8cb19bb, class-A followers) took 30 min 57 s and 173 core-minutes. The compression and enable runs took less than half their earlier core time; the cause was not looked into, and the machine's load differs between runs.
+CI took 20 min 53 s on 8 cores in the clean-clone run of commit 59b3672 (`bash .ci/run` with an empty HOME, timed with `time`: 124 minutes of user CPU, 1.2 of system). It printed 9 passed, 1 failed, because that commit's signoff/pending still listed three rows that an edit had dropped from prolinea.toml, so signoff ended FAIL on them; commit 3e71651 puts the rows back and lists the run's real misses, and was not run through a whole CI again; `signoff run signoff/prolinea.toml` on a clean clone of it ends SIGNOFF OPEN, with only the rows of signoff/pending failing and all five planted faults caught. `signoff run signoff/prolinea.toml` took 1211 s (851 s of rows and 360 s of planted faults), and the other configurations ran beside it (crossings.toml 67 s, mixer_core.toml 53 s, ef_buffer.toml 36 s, if_input.toml 28 s, lc_load.toml 27 s, lo_input.toml 26 s). By the file times of their run folders the spec runs spent 105 minutes of one core: compression 33, enable 28, the model bench 23 and upconv 7. The longest single runs are the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. The twotone bench did not run in that CI run; alone it takes about a minute at each of its two corners. The run before (commit 8cb19bb, class-A followers) took 30 min 57 s and 173 core-minutes. The compression and enable runs took less than half their earlier core time; the cause was not looked into, and the machine's load differs between runs.
 
 ## Commands
 
