@@ -67,53 +67,43 @@ echo "common_min_ghz = $&fmin_common"
 echo "min_conductance_ms = $&min_conductance_ms"
 echo "min_frequency_ghz = $&min_frequency_ghz"
 
-* sweep the tank's differential impedance finely, the quad at its crossing
-alter iinjn acphase=180
-ac lin 241 18g 30g
-let zdiff = mag(v(xdut.outp)-v(xdut.outn))
-let zpeak = vecmax(zdiff)
-let peak = 0
-let index = 0
-while index < length(zdiff)
-  if zdiff[index] = zpeak
-    let peak = index
-  end
-  let index = index + 1
-end
-let fstep = real(frequency[1] - frequency[0])
-let zlow = zdiff[peak-1]
-let zhigh = zdiff[peak+1]
-let tank_peak_crossing_ghz = (real(frequency[peak]) + fstep*0.5*(zlow-zhigh)/(zlow-2*zpeak+zhigh))/1e9
-echo "tank_peak_crossing_ghz = $&tank_peak_crossing_ghz"
-
-* switch the quad with about 0.4 V across its bases, the 0 dBm LO's peak
+* sweep the tank's differential impedance finely, first with the quad at its
+* crossing, then switched with about 0.4 V across its bases, the 0 dBm LO's peak
 * there, through the 2 kohm base resistors
-* The quad spends most of each LO period switched, so this peak, not the one at
-* the crossing, is where the tank sits for the signal.
-alter ioffp dc=100u
-alter ioffn dc=100u
-ac lin 241 18g 30g
-let zdiff = mag(v(xdut.outp)-v(xdut.outn))
-let zpeak = vecmax(zdiff)
-let peak = 0
-let index = 0
-while index < length(zdiff)
-  if zdiff[index] = zpeak
-    let peak = index
+* The quad spends most of each LO period switched, so the second peak, not the one
+* at the crossing, is where the tank sits for the signal.
+alter iinjn acphase=180
+foreach offset 0 100u
+  alter ioffp dc=$offset
+  alter ioffn dc=$offset
+  ac lin 241 18g 30g
+  let zdiff = mag(v(xdut.outp)-v(xdut.outn))
+  let zpeak = vecmax(zdiff)
+  let peak = 0
+  let index = 0
+  while index < length(zdiff)
+    if zdiff[index] = zpeak
+      let peak = index
+    end
+    let index = index + 1
   end
-  let index = index + 1
+
+  * interpolate the peak through its neighbours
+  let fstep = real(frequency[1] - frequency[0])
+  let zlow = zdiff[peak-1]
+  let zhigh = zdiff[peak+1]
+  let fpeak = (real(frequency[peak]) + fstep*0.5*(zlow-zhigh)/(zlow-2*zpeak+zhigh))/1e9
+  * echo each sweep's figures now, since the next sweep starts a new plot
+  if $offset = 0
+    echo "tank_peak_crossing_ghz = $&fpeak"
+  else
+    let zdrop = 20*log10(zpeak/zdiff[120])
+    echo "tank_peak_ghz = $&fpeak"
+    echo "tank_peak_ohm = $&zpeak"
+    * 24 GHz is point 120 of the fine sweep
+    echo "tank_drop_24_db = $&zdrop"
+  end
 end
-let fstep = real(frequency[1] - frequency[0])
-let zlow = zdiff[peak-1]
-let zhigh = zdiff[peak+1]
-let tank_peak_ghz = (real(frequency[peak]) + fstep*0.5*(zlow-zhigh)/(zlow-2*zpeak+zhigh))/1e9
-* read 24 GHz at point 120 of the fine sweep
-let z24 = zdiff[120]
-let tank_drop_24_db = 20*log10(zpeak/z24)
-let tank_peak_ohm = zpeak
-echo "tank_peak_ghz = $&tank_peak_ghz"
-echo "tank_peak_ohm = $&tank_peak_ohm"
-echo "tank_drop_24_db = $&tank_drop_24_db"
 
 * check the offset that the quad bases took
 op

@@ -65,6 +65,16 @@ def tank_peak(record, periods=4):
     return tone_at(time, tank, upconv.RF_HZ, time[-1], periods)
 
 
+def tank_gain_db(record, periods=4):
+    """Tank voltage at the RF tone against the IF source's EMF, in dB."""
+    time = column(record, "time")
+    tank = tank_peak(record, periods)
+    if tank <= 0:
+        raise RecordError("no tank voltage at the RF tone")
+    emf = tone_at(time, column(record, "emf_if"), upconv.IF_HZ, time[-1], periods)
+    return 20.0 * np.log10(tank / emf)
+
+
 def tank_compression(pin_dbm, tank_gain_db, pin_1db):
     """How far the tank's gain has fallen from the reference step at the port's 1 dB point."""
     order = np.argsort(pin_dbm)
@@ -108,10 +118,7 @@ def main(argv=None):
         # tank against the IF, and the followers from tank to port
         time = record["time"]
         tank = tank_peak(record)
-        emf = tone_at(time, column(record, "emf_if"), upconv.IF_HZ, time[-1], 4)
-        if tank <= 0:
-            raise RecordError(f"{path}: no tank voltage at the RF tone")
-        tank_gain.append(20.0 * np.log10(tank / emf))
+        tank_gain.append(tank_gain_db(record))
         follower.append(tone_at(time, column(record, "vout"), upconv.RF_HZ, time[-1], 4) / tank)
         print(f"step {path.rsplit('/', 1)[-1]}: pin {pin[-1]:.2f} dBm, "
               f"pout {pout[-1]:.2f} dBm into {load:.1f} ohm, vce {vce[-1]:.3f} V, "

@@ -13,8 +13,7 @@ import numpy as np
 # measurement code from the project root
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from prolinea import upconv
-from prolinea.compression import one_db_point, tank_compression, tank_peak
-from prolinea.spectrum import tone_at
+from prolinea.compression import one_db_point, tank_compression, tank_gain_db
 from prolinea.waveform import RecordError, read_wrdata
 
 RANGES = {"1": "high-linearity", "0": "low-power"}
@@ -34,9 +33,7 @@ def read_sweep(folder):
         figures = upconv.measure(record)
         pin.append(figures["pin_dbm"])
         pout.append(figures["pout_dbm"])
-        time = record["time"]
-        emf = tone_at(time, record["emf_if"], upconv.IF_HZ, time[-1], 4)
-        tank.append(20.0 * np.log10(tank_peak(record) / emf))
+        tank.append(tank_gain_db(record))
     order = np.argsort(pin)
     return np.array(pin)[order], np.array(pout)[order], np.array(tank)[order]
 
