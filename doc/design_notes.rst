@@ -780,3 +780,29 @@ run above 0 mV, so its window's upper bound was the sweep's end, 65.3 uA, not an
 of the null. The final circuit sits at 70.3 uA there, where the null is 0.067. The
 sweep was run again on this tree from -40 to +80 mV, and the null held at both ends
 (0.138 and 0.132), so the bounds are now those ends.
+
+Test copy inside the work tree
+------------------------------
+
+The first ``make ds-benefit`` copied the tree into build/ and applied the grounding
+patch there, but both trees printed the same figures to the last digit. signoff
+takes the project's root from git, and the copy sat inside the main checkout, so its
+runs read the main tree's top. The script now makes the copy a repository of its
+own, and the grounded runs show the patched instance line in their decks.
+
+Vectors of one sweep lost at the next
+-------------------------------------
+
+Folding the stability bench's two fine sweeps into one loop first lost the crossing
+figure, because a vector made with ``let`` belongs to the plot of its sweep and the
+next ``ac`` starts a new plot. Each sweep now prints its figures before the next one
+runs, and the figures match the bench before the change (typical, high-linearity).
+
+Study copies of a listed cell
+-----------------------------
+
+A copy of bias_gen in a study deck was silently replaced by the listed schematic,
+because signoff swaps every copy of a listed cell for its listed view. Study copies
+need another subcircuit name. ``--at`` refuses a parameter that the deck never uses,
+and a DC offset read with ``v()`` inside an AC plot is the AC response, so the
+stability bench reads its base offset from an operating point after the sweeps.
