@@ -86,8 +86,8 @@ Load                       100 to 120 ohm differential
 =========================  ==================================================
 
 The figures of the rows come from the CI run, and those of the lowest LO level from
-runs of the compression bench at slow_hot on the same clone (``signoff sim``,
-extracted signal path). The window is set by the quad's breakdown and by its saturation. In the kit's model
+runs of the compression bench at slow_hot on a clone of commit 59b3672, whose
+circuit is the same (``signoff sim``, extracted signal path). The window is set by the quad's breakdown and by its saturation. In the kit's model
 the quad's base current reverses at 1.606 to 1.614 V at the fast corners, so the
 quad's collector-emitter voltage must stay at most 1.6 V at the 1 dB point. It is
 largest fast and cold, with the highest LO level, load and IF drive. At the other
@@ -114,10 +114,8 @@ Performance
 
 Every figure below is the worst over the five corners of the sign-off (typical, and
 slow_cold, fast_hot, slow_hot and fast_cold as in the table of corners), with the
-corner where it falls. Each comes from the clean-clone CI run of 2026-12-23 on commit
-59b3672, from ``signoff run signoff/prolinea.toml``, except the port's OIP3, which
-comes from ``signoff sim`` of the twotone bench on the same clone (that commit's
-configuration had lost the row that runs it). The source column says what was
+corner where it falls. Each comes from the clean-clone CI run of 2026-12-24 on commit
+5fca6e9, from ``signoff run signoff/prolinea.toml``. The source column says what was
 simulated. The whole-circuit benches integrate trapezoidally at a relative tolerance
 of 1e-4 (the enable runs at 1e-3, read against a reference run of their own).
 "Extracted" means the drawn signal path from its layouts (mixer_core, ef_buffer,

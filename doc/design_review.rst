@@ -239,7 +239,7 @@ A finding whose test is not built yet names the pending entry that holds it open
      - A larger PTAT share in the secondary gate's I·R drop, from a PTAT core of its
        own so that vb2 no longer carries the shared core's emitter-area mismatch,
        and a 2 um sink mirror. The spread of vb2 fell from 20.6 to 9.4 mV rms.
-       One of five samples still reads 0.370 in the CI run of commit 59b3672
+       One of five samples still reads 0.370 in the CI run of commit 5fca6e9
        (signoff/pending), since slow MOS wants the gate higher hot than the
        reference follows.
      - Row ds_null_ratio_mismatch_slow_hot, five fixed-seed samples in both ranges.
@@ -249,7 +249,7 @@ A finding whose test is not built yet names the pending entry that holds it open
      - serious
      - The PTAT share of R33 lowers the gate hot. The crossings rows at ff, 1.43 and
        1.50 V, 105 C, wcs read 0.301 and 0.256 in high-linearity (CI run of commit
-       59b3672), so the first still misses by 0.001. The pending text now gives the
+       5fca6e9), so the first still misses by 0.001. The pending text now gives the
        true cause, that slow MOS wants the gate about 55 mV above fast MOS hot and
        the reference follows the MOS corner by 4 mV there. Three further changes
        were tried and recorded (design notes).
@@ -281,7 +281,7 @@ A finding whose test is not built yet names the pending entry that holds it open
        100 fF and biased from ibf through 80 ohm of rsil, with 5.3 mA sinks, and the
        tank tuned from each node to vss. At slow_hot the gain rose from +1.65 to
        +4.83 dB and OP1dB from -4.88 to -3.83 dBm, and the power at typical fell to
-       26.49 mW (CI run of commit 59b3672). OP1dB with margin and the port's OIP3
+       26.49 mW (CI run of commit 5fca6e9). OP1dB with margin and the port's OIP3
        still miss (signoff/pending). Grounding the secondary gate moves the port's
        OIP3 by less than 1 dB, so no fault is planted on the two-tone row.
      - Rows op1db_hl_margin, conversion_gain_hl_margin, conversion_gain_lp_margin,

@@ -22,9 +22,9 @@ Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 on commit 59b3672 (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, twotone, enable, powerdown, leakage, stability, and the model bench's whole-circuit run) and the ds_null bench use the extracted signal path: mixer_core, ef_buffer, lc_load, lo_input and if_input from their drawn layouts with capacitance extracted, and the bias generator and control logic from their schematics. The wires between blocks stay estimates in the top. The whole-circuit transients integrate trapezoidally at a relative tolerance of 1e-4, and the enable runs at 1e-3, each read against a reference run of their own (doc/design_notes.rst). The bias and startup benches simulate the bias generator and control logic alone, from their schematics. The model rows come from the Python model, fitted at each corner to block runs of the same CI run. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes list only bias_gen, mixer_ctrl and the kit's cells as simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
+The figures below come from the clean-clone CI run of 2026-12-24 on commit 5fca6e9 (`bash .ci/run` with an empty HOME on 8 cores), from `signoff run signoff/prolinea.toml` over the five corners typical, slow_cold, fast_hot, slow_hot and fast_cold. The benches that simulate the whole circuit (upconv, compression, twotone, enable, powerdown, leakage, stability, and the model bench's whole-circuit run) and the ds_null bench use the extracted signal path: mixer_core, ef_buffer, lc_load, lo_input and if_input from their drawn layouts with capacitance extracted, and the bias generator and control logic from their schematics. The wires between blocks stay estimates in the top. The whole-circuit transients integrate trapezoidally at a relative tolerance of 1e-4, and the enable runs at 1e-3, each read against a reference run of their own (doc/design_notes.rst). The bias and startup benches simulate the bias generator and control logic alone, from their schematics. The model rows come from the Python model, fitted at each corner to block runs of the same CI run. signoff's table writes "met on the schematic" for every row of a configuration of kind models, but its report notes list only bias_gen, mixer_ctrl and the kit's cells as simulated from their SPICE netlists. Each row gives the worst value over the five corners, with where it falls, and the best for comparison.
 
-In that commit an edit had dropped the output stage's rows of the project's own (op1db_hl_margin to oip3_port below), so the CI run did not judge them. Their figures are read from the same run's records, which the rows share with the locked ones, and the two-tone figure comes from `signoff sim` of the twotone bench at typical and slow_hot on the clone that the CI run used. The rows are back in commit 3e71651, which changes nothing else that is simulated but the secondary current window at fast_hot.
+An earlier clean-clone CI run, of commit 59b3672, ran with the output stage's rows of the project's own (op1db_hl_margin to oip3_port) lost to an edit and ended with one failure for that reason (doc/design_notes.rst). The run of 5fca6e9 judges every row, and its figures are the same to the last digit.
 
 | Row | Limit | Source | Worst | Where | Best |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ In that commit an edit had dropped the output stage's rows of the project's own 
 | Secondary gate reference sink current at the corner's temperature (own rows) | 0.85 to 1.2 of typical process at -40 and 105 C | schematic | 353.4 and 356.0 uA | slow_cold | |
 | Follower-sink diode current (own rows) | 0.85 to 1.2 of typical | schematic | 465.6 and 117.9 uA | fast_cold and slow_hot | |
 
-All sixteen binding locked rows are met at every corner: the twelve transistor rows, the model's agreement and the three logic rows. The stretch row oip3_hl is printed and missed at slow_hot (+6.42 dBm) and met at the other four corners. With the output stage's rows in place, `signoff run signoff/prolinea.toml` ends SIGNOFF OPEN: every row that misses stands in signoff/pending with its best figure and the attempts made. Its faults check catches all five planted faults: the logic fault ctrl_hl_ungated (52 failures in ctrl_bench), the tank fault tank_capacitor_doubled, drawn and netlisted, once on the transistors (conversion gain -2.10 dB at slow_hot) and once on the model (model gain -2.02 dB at slow_hot), the MOS reference fault mos_reference_density (null ratio 0.973 at fast_cold) and the eight-emitter QV2 of secondary_reference_density, whose secondary pair current at slow_hot in high-linearity falls to 4.4 uA, under the 7.0 uA at which the null is lost there. The same run's `signoff run` of mixer_core.toml, ef_buffer.toml, lc_load.toml, lo_input.toml and if_input.toml each end SIGNOFF PASS: every drawn block is clean in the kit's DRC deck, matches its schematic in LVS and meets its own rows extracted at every corner. `signoff run signoff/crossings.toml` ends SIGNOFF OPEN, only for its pending row at ff, 1.43 V, 105 C, wcs (0.301 in high-linearity).
+All sixteen binding locked rows are met at every corner: the twelve transistor rows, the model's agreement and the three logic rows. The stretch row oip3_hl is printed and missed at slow_hot (+6.42 dBm) and met at the other four corners. `signoff run signoff/prolinea.toml` ends SIGNOFF OPEN: every row that misses stands in signoff/pending with its best figure and the attempts made. Its faults check catches all five planted faults: the logic fault ctrl_hl_ungated (52 failures in ctrl_bench), the tank fault tank_capacitor_doubled, drawn and netlisted, once on the transistors (conversion gain -2.10 dB at slow_hot) and once on the model (model gain -2.02 dB at slow_hot), the MOS reference fault mos_reference_density (null ratio 0.973 at fast_cold) and the eight-emitter QV2 of secondary_reference_density, whose secondary pair current at slow_hot in high-linearity falls to 4.4 uA, under the 7.0 uA at which the null is lost there. The same run's `signoff run` of mixer_core.toml, ef_buffer.toml, lc_load.toml, lo_input.toml and if_input.toml each end SIGNOFF PASS: every drawn block is clean in the kit's DRC deck, matches its schematic in LVS and meets its own rows extracted at every corner. `signoff run signoff/crossings.toml` ends SIGNOFF OPEN, only for its pending row at ff, 1.43 V, 105 C, wcs (0.301 in high-linearity).
 
 The output stage moved most rows against the release before (commit 8cb19bb, class-A followers with 6 mA sinks and the tank tuned low). The push-pull followers and the centred tank raised the gain at slow_hot from +1.65 to +4.83 dB in high-linearity and from -1.24 to +0.22 dB in low-power, and the OP1dB there from -4.88 to -3.83 dBm, while the supply power fell from 28.55 to 26.49 mW and from 14.85 to 13.33 mW. The followers' gain from tank to port rose from 0.67 to 0.81 V/V at typical, and at the port's 1 dB point the tank has compressed 0.39 dB at typical and 0.50 dB at slow_hot (compression bench records of the CI run), against 0.42 and 0.34 dB before, and the followers give the rest. Delta falls cold (0.028 V at fast_cold, 0.101 V at slow_hot), so the locked Vce row reads 1.494 V against 1.491 V with the tank centred, and the window's Vce 1.498 V against 1.595 V. The least tank conductance rose from 0.511 to 0.723 mS, the power-down current from 4.12 to 4.21 uA and the bias start-up's worst case from 64.6 ns at slow_hot to 78.1 ns at slow_cold. The LO leakage's worst sample fell from -25.7 to -29.0 dBm. The port's OIP3 at typical fell from +7.92 to +7.75 dBm, because the cross drive raises the tank's Q.
 
@@ -104,7 +104,7 @@ The figures come from `signoff run` of each configuration in the clean-clone CI 
 
 ![if_input layout, from make layout](doc/img/if_input_layout.png)
 
-CI took 20 min 53 s on 8 cores in the clean-clone run of commit 59b3672 (`bash .ci/run` with an empty HOME, timed with `time`: 124 minutes of user CPU, 1.2 of system). It printed 9 passed, 1 failed, because that commit's signoff/pending still listed three rows that an edit had dropped from prolinea.toml, so signoff ended FAIL on them; commit 3e71651 puts the rows back and lists the run's real misses, and was not run through a whole CI again; `signoff run signoff/prolinea.toml` on a clean clone of it ends SIGNOFF OPEN, with only the rows of signoff/pending failing and all five planted faults caught. `signoff run signoff/prolinea.toml` took 1211 s (851 s of rows and 360 s of planted faults), and the other configurations ran beside it (crossings.toml 67 s, mixer_core.toml 53 s, ef_buffer.toml 36 s, if_input.toml 28 s, lc_load.toml 27 s, lo_input.toml 26 s). By the file times of their run folders the spec runs spent 105 minutes of one core: compression 33, enable 28, the model bench 23 and upconv 7. The longest single runs are the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. The twotone bench did not run in that CI run; alone it takes about a minute at each of its two corners. The run before (commit 8cb19bb, class-A followers) took 30 min 57 s and 173 core-minutes. The compression and enable runs took less than half their earlier core time; the cause was not looked into, and the machine's load differs between runs.
+CI passed (10 passed, 0 failed) in 32 min 53 s on 8 cores in the clean-clone run of commit 5fca6e9 (`bash .ci/run` with an empty HOME, timed with `time`: 133.5 minutes of user CPU, 1.1 of system). For its first 25 minutes a stale run of an earlier commit was still simulating on the same machine, so the wall time is inflated; the earlier clean-clone run of commit 59b3672, alone on the machine, took 20 min 53 s and 124 CPU minutes. In the run of 5fca6e9, `signoff run signoff/prolinea.toml` took 1900 s, and the other configurations ran beside it (crossings.toml 94 s, mixer_core.toml 71 s, ef_buffer.toml 47 s, lo_input.toml 40 s, if_input.toml 38 s, lc_load.toml 37 s). In the run of 59b3672 the spec runs spent 105 minutes of one core by the file times of their run folders: compression 33, enable 28, the model bench 23 and upconv 7, and the longest single runs were the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. The run before this work (commit 8cb19bb, class-A followers) took 30 min 57 s and 173 core-minutes. The compression and enable runs took less than half their earlier core time; the cause was not looked into, and the machine's load differs between runs. `make upconv` in a fresh clone with an empty HOME and nothing built before it exits 0 in 55 s.
 
 ## Commands
 
