@@ -4,21 +4,21 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-LEAVES := mixer_core if_input lo_input lc_load ef_buffer bias_gen
+LEAVES := mixer_core if_input lo_input lo_quadrature lo_polyphase lc_load ef_buffer bias_gen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/mixer_ctrl.spice
 LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p50V_25C.lib
 PYTHON ?= /usr/bin/python3
 VENV := build/venv
 
 # Files that every simulation reads: leaf netlists, the Python environment and the drawn blocks
-BLOCKS := mixer_core ef_buffer lc_load lo_input if_input
+BLOCKS := mixer_core ef_buffer lc_load lo_input if_input lo_quadrature lo_polyphase
 SIM_INPUTS := $(NETLISTS) $(VENV)/done $(BLOCKS:%=build/layout/%.gds)
 
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all netlist python test upconv model ds-null-plot compression-plot gain-temp-plot ds-null-supply ds-benefit crossings mismatch layout centroid clean
+.PHONY: all netlist python test upconv model ds-null-plot compression-plot gain-temp-plot ds-null-supply ds-benefit crossings mismatch layout centroid iq-corners clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -175,7 +175,7 @@ build/layout/ef_buffer.gds: layout/ef_buffer.tcl layout/paint.tcl layout/add_mar
 	$(KLAYOUT_PYTHON) layout/add_marks.py $(@D)/ef_buffer_magic.gds $(@D)/ef_buffer_marks.txt $@ ef_buffer
 
 # Draw the load and the two input networks in Magic
-build/layout/lc_load.gds build/layout/lo_input.gds build/layout/if_input.gds: build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/passives.tcl
+build/layout/lc_load.gds build/layout/lo_input.gds build/layout/if_input.gds build/layout/lo_quadrature.gds build/layout/lo_polyphase.gds: build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/passives.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*_magic.log 2>&1 < /dev/null
@@ -189,3 +189,21 @@ doc/img/%_layout.png: build/layout/%.gds layout/plot_layout.py
 centroid: build/layout/mixer_core.gds build/layout/ef_buffer.gds
 	$(KLAYOUT_PYTHON) scripts/centroid_check.py build/layout/mixer_core.gds
 	$(KLAYOUT_PYTHON) scripts/centroid_check.py build/layout/ef_buffer.gds
+
+# Run the quadrature top's enable, power-down and start-up benches at all five corners, outside CI
+# CI runs these rows at their governing corner only. signoff sim exits 1 where a row misses
+# at a corner, so the figures in the table are checked instead. Away from fast_hot the
+# power-down current is under 1 uA and still falling when its run ends, so its post gives
+# a figure at fast_hot alone, and the table leaves the row unmeasured.
+IQ_CORNERS := typical,slow_cold,fast_hot,slow_hot,fast_cold
+iq-corners: $(SIM_INPUTS)
+	-signoff sim signoff/prolinea_iq.toml iq_enable iq_powerdown iq_startup --corner $(IQ_CORNERS) \
+	  --samples 0 -j $(JOBS) --out build/iq_corners
+	cat build/iq_corners/spec/table.md
+	@for corner in $(subst $(comma),$(space),$(IQ_CORNERS)); do \
+	  for row in iq_enable_time iq_bias_startup; do \
+	    grep -q "^$$row,$$corner" build/iq_corners/spec/values.csv \
+	      || { echo "no figure of $$row at $$corner"; exit 1; }; \
+	  done; \
+	done
+	grep '^idd_ua' build/iq_corners/spec/iq_powerdown/fast_hot/post.log

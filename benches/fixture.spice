@@ -21,3 +21,18 @@ rn emf_n lo_n 50
 xen en en_in vdrv 0 sg13g2_buf_1
 xhl hl hl_in vdrv 0 sg13g2_buf_1
 .ends pin_drivers
+
+* IF I and IF Q from two 100 ohm differential sources, Q lagging I by 90 degrees
+* ion and qon silence one port for a run of one core alone.
+* Q is delayed by a quarter period rather than phase-shifted, so that neither source
+* steps at t = 0 and leaves its DC blocks charged by the operating point.
+.subckt if_quadrature ifi_p ifi_n ifq_p ifq_n emi_p emi_n emq_p emq_n peak=44.72m ion=1 qon=1
+vip emi_p 0 sin(0 {ion*peak} 2.4g)
+vin emi_n 0 sin(0 {-ion*peak} 2.4g)
+vqp emq_p 0 sin(0 {qon*peak} 2.4g 104.1667p)
+vqn emq_n 0 sin(0 {-qon*peak} 2.4g 104.1667p)
+rip emi_p ifi_p 50
+rin emi_n ifi_n 50
+rqp emq_p ifq_p 50
+rqn emq_n ifq_n 50
+.ends if_quadrature

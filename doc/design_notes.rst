@@ -806,3 +806,119 @@ because signoff swaps every copy of a listed cell for its listed view. Study cop
 need another subcircuit name. ``--at`` refuses a parameter that the deck never uses,
 and a DC offset read with ``v()`` inside an AC plot is the AC response, so the
 stability bench reads its base offset from an operating point after the sweeps.
+
+IF quadrature source that stepped at the start
+----------------------------------------------
+
+The first runs of the quadrature top drove IF I as a cosine, whose source starts at
+its peak. The operating point took that 89 mV as DC and charged the IF DC blocks,
+which then discharged through the gate bias resistors during the run. The RF port
+read -16.8 dBm at 21.6 GHz with a skirt of tones around it, and the lower sideband
+moved by 6 dB between windows 60 ps apart (study deck of the quadrature top,
+typical, not committed). With the IF off the LO read -45.9 dBm.
+The bench source ``if_quadrature`` now starts IF I as a sine and delays IF Q by a
+quarter period, so neither source steps, and the LO at the port reads -43 to -50 dBm.
+
+Lower sideband selected
+-----------------------
+
+With the Q core's collectors crossed and its quad taking the Q phase as it leaves the
+network, the lower sideband won. The network puts Q 90 degrees ahead of I, and IF Q
+lags IF I, so the two products of the upper sideband cancel. The Q quad now takes
+the Q phase inverted, and the upper sideband wins by 43 dB at typical (iq_upconv).
+
+One RC-CR stage against the res and cap corners
+-----------------------------------------------
+
+A single RC-CR stage gives the Q output exactly jwRC times the I output, and a study
+of it with ideal resistors and capacitors balanced the two phases within 0.04 dB at
+every corner. With the kit's rppd and cmim, the product RC moves about +15 % at the
+slow corners and -15 % at the fast ones, and the two phases differed by +1.8 and
+-1.25 dB. The quads turned that into 1.1 dB of gain difference and about 13 degrees
+of conversion phase at fast_cold, and the image rejection fell to 28.2 dB at
+fast_cold and 29.1 dB at slow_hot (study deck, not committed). A polyphase stage
+behind the network (lo_polyphase) passes the wanted sequence and cancels the other
+where wRC = 1, so the residue of the first stage is cut to second order. The phases
+now differ by at most 0.18 dB and 0.2 degrees, and the image rejection is 40 dB or
+more at every corner (iq_lo and iq_upconv). Without half coils at the first stage's
+outputs the bases got 0.36 V in place of 0.46 V (iq_lo study at typical), so both
+stages have them.
+
+Floating node between two series capacitors
+-------------------------------------------
+
+The I output's shunt capacitor was first two 74 fF units in series, to match the
+Q path's units. Their middle node had no DC path, and ngspice found no operating
+point. It is one 37 fF capacitor across the I outputs.
+
+Common mode of the quadrature top's tank
+----------------------------------------
+
+With the RC-CR network's outputs wired straight to the bases, the tank of the
+quadrature top showed -1.26 mS at 27.5 GHz in common mode at typical in
+high-linearity and -1.38 mS in low-power (iq_stability, extracted signal path). The I
+bases had an inductive common-mode path through R1 and R2, the DC blocks and the
+port's series coils to the source, and a quad with an inductive base is a
+common-base stage with negative conductance at its collectors. Shorting the series
+coils in a study copy gave +2.06 mS, and a resistor of 100 to 2000 ohm between the
+base coils' centre tap and lob did not help. The polyphase stage and the half coils
+at the first stage's outputs give the bases a common-mode path to lob alone, and the
+least conductance is now 1.84 mS (fast_cold, low-power).
+
+Tank of the quadrature top
+--------------------------
+
+The second core's collectors moved the tank's peak to 23.1 GHz at typical with the
+planned 0.37 nH half coils (iq_stability, extracted signal path). At 0.34 nH typical
+was centred at 24.08 GHz, but slow_hot fell to 23.12 GHz and fast_cold rose to
+25.08 GHz. At 0.335 nH typical reads 24.25 GHz and slow_hot 23.28 GHz, and fast_cold
+still reads 25.26 GHz. The corners spread the peak over 2.0 GHz against a window of
+1.6 GHz, as in the double-sideband top, so the coils favour slow_hot, where the gain
+is least, and the row stays pending.
+
+Compression sweep of the quadrature top
+---------------------------------------
+
+The stepped sweep of the double-sideband top starts at -24 dBm and jumps to -16 dBm.
+The quadrature top has about 4 dB more gain, and at fast_cold with +3 dBm LO into
+120 ohm it had already lost 2.2 dB at -16 dBm, so the extractor found no reference.
+Its sweep starts at -30 dBm and jumps to -22 dBm in high-linearity, and -36 and
+-32 dBm in low-power.
+
+Cross connections of the polyphase stage
+----------------------------------------
+
+The first drawing of lo_polyphase ran each input on an unshielded TopMetal2 track.
+The outer tracks had 1.2 to 1.6 fF more to vss than the inner ones, and the pair
+that wraps from aq_n to ai_p coupled 1.07 fF against 2.7 to 3.0 fF for the others
+(extracted netlist). Grounded TopMetal2 shields beside every track, grounded at the
+bottom only, and a row pitch of 16 um in place of 13 um brought the spreads to
+0.16 fF between inputs and 0.1 fF to vss, and the stage's own phase error at
+typical to 0.013 degrees (lo_polyphase block bench, extracted).
+
+TopMetal1 enclosure of TopVia1
+------------------------------
+
+Magic places TopVia1 cuts 0.37 um inside the painted via area, so TopMetal1 drawn
+flush with that area failed TV1.d in lo_quadrature. TopMetal1 overhangs each TopVia1
+area by 0.1 um. In lo_polyphase the cross lane first ran 1.275 um above a capacitor's
+TopMetal1 plate against the 1.64 um of TM1.b, and it was raised to 1.675 um.
+
+Start-up under four DC blocks a line
+------------------------------------
+
+The startup bench loads vb1 and vb2 with a stand-in of 3 pF behind 5 kohm. Under the
+quadrature top's load, two if_input blocks with four DC blocks on each line, vb1
+settles in 99.4 ns at slow_hot in low-power against 59.9 ns with the stand-in, and
+in 65.2 ns at slow_cold in high-linearity against 22.8 ns (startup and iq_startup,
+schematic). The quadrature top's start-up bench therefore loads the lines with the
+two if_input blocks themselves and runs in both ranges. Its row holds by 0.6 ns.
+
+Power-down current below 1 uA
+-----------------------------
+
+Away from fast_hot the power-down current of either top is under 1 uA and still
+falling when the run ends at 160 ns, by more than the post's 5 % settling tolerance,
+so the post gives no figure there (0.31 to 0.82 uA in the last quarter of the run,
+make iq-corners). The row is set at fast_hot, where the current settles, and
+``make iq-corners`` checks power-down at fast_hot alone.

@@ -1,6 +1,7 @@
 """Output 1 dB compression from a stepped-power sweep"""
 import argparse
 import glob
+import re
 
 import numpy as np
 
@@ -48,14 +49,17 @@ def vce_at_point(vce_steps, bracket):
 
 
 def quad_vce(record, stop, periods):
-    """Largest collector-emitter voltage of the four quad devices over the window."""
+    """Largest collector-emitter voltage over the window of every quad device in the record.
+
+    The record names them vce1, vce2 and on, four for each quad.
+    """
+    names = [name for name in record if re.fullmatch(r"vce\d+", name)]
+    if not names or len(names) % 4:
+        raise RecordError(f"the record holds {len(names)} quad Vce vectors, not four a quad")
     time = column(record, "time")
     start = stop - periods / upconv.IF_HZ
     keep = time >= start - 1e-15
-    worst = -np.inf
-    for name in ("vce1", "vce2", "vce3", "vce4"):
-        worst = max(worst, float(np.max(column(record, name)[keep])))
-    return worst
+    return max(float(np.max(column(record, name)[keep])) for name in names)
 
 
 def tank_peak(record, periods=4):

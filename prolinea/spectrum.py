@@ -32,20 +32,30 @@ def window(time, signal, stop, periods, base_hz=BASE_HZ):
     return grid, resampler(time, signal)(grid)
 
 
-def tone(samples, harmonic):
-    """Peak amplitude of the given harmonic of the window (a whole number of cycles)."""
+def phasor(samples, harmonic):
+    """Complex peak amplitude of the given harmonic of the window (a whole number of cycles)."""
     count = len(samples)
     phase = np.exp(-2j * np.pi * harmonic * np.arange(count) / count)
-    return 2.0 * abs(np.dot(samples, phase)) / count
+    return 2.0 * np.dot(samples, phase) / count
 
 
-def tone_at(time, signal, frequency, stop, periods, base_hz=BASE_HZ):
-    """Peak amplitude of `frequency` over a coherent window ending at `stop`."""
+def tone(samples, harmonic):
+    """Peak amplitude of the given harmonic of the window (a whole number of cycles)."""
+    return float(abs(phasor(samples, harmonic)))
+
+
+def phasor_at(time, signal, frequency, stop, periods, base_hz=BASE_HZ):
+    """Complex peak amplitude of `frequency` over a coherent window ending at `stop`."""
     harmonic = frequency / base_hz * periods
     if abs(harmonic - round(harmonic)) > 1e-6:
         raise RecordError(f"{frequency / 1e9:g} GHz is not coherent with the window")
     _, samples = window(time, signal, stop, periods, base_hz)
-    return tone(samples, int(round(harmonic)))
+    return phasor(samples, int(round(harmonic)))
+
+
+def tone_at(time, signal, frequency, stop, periods, base_hz=BASE_HZ):
+    """Peak amplitude of `frequency` over a coherent window ending at `stop`."""
+    return float(abs(phasor_at(time, signal, frequency, stop, periods, base_hz)))
 
 
 def dbm(peak_volts, load_ohms):
