@@ -18,7 +18,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all netlist python test upconv model ds-null-plot compression-plot gain-temp-plot ds-null-supply ds-benefit crossings mismatch layout centroid iq-corners clean
+.PHONY: all netlist python test upconv model ds-null-plot compression-plot gain-temp-plot ds-null-supply ds-benefit crossings mismatch layout centroid iq-upconv iq-corners clean
 all: netlist python
 
 netlist: $(NETLISTS)
@@ -55,6 +55,12 @@ UPCONV_RUN := build/signoff/prolinea.sim.upconv/spec/upconv/typical_hl_1
 upconv: $(SIM_INPUTS)
 	signoff sim signoff/prolinea.toml upconv --corner typical
 	$(VENV)/bin/python -m prolinea.upconv $(UPCONV_RUN) --plot build/upconv_spectrum.png
+
+# Run the quadrature top's upconversion at the typical corner and plot its spectrum
+IQ_UPCONV_RUN := build/signoff/prolinea_iq.sim.iq_upconv/spec/iq_upconv/typical_hl_1
+iq-upconv: $(SIM_INPUTS)
+	signoff sim signoff/prolinea_iq.toml iq_upconv --corner typical --samples 0
+	$(VENV)/bin/python -m prolinea.iq_upconv $(IQ_UPCONV_RUN) --plot doc/img/iq_spectrum.png
 
 # Run the model bench at one corner in both ranges
 # signoff sim judges the high-linearity rows at hl=0 too and exits 1 there, so

@@ -8,7 +8,8 @@ offsets outside the three it was signed off at (R17 to R22). The release candida
 was reviewed at supplies, LO levels and loads between and beyond the five corners
 (R23 to R27). The landing of the drawn signal path was reviewed from its clean-clone
 CI run and simulated beyond the five corners (R33 to R37, and M1 to M3 for its minor
-findings). The cases that failed
+findings). The plan of the quadrature variant was reviewed before it was built
+(R28 to R32). The cases that failed
 or came near a limit at the crossing corners follow as C1 to C4. The table keeps
 every finding with its failing case, the fix and the test or run that covers it.
 A finding whose test is not built yet names the pending entry that holds it open.
@@ -232,6 +233,46 @@ A finding whose test is not built yet names the pending entry that holds it open
      - None. The datasheet plots gain against temperature, so that a transmit chain
        can plan its gain trim.
      - ``make gain-temp-plot`` and its plot in the datasheet.
+   * - R28
+     - A resistive quadrature network cannot drive two quads: a one-stage RC network
+       at +3 dBm gives at most 0.26 V at the bases and a two-stage one 0.15 V,
+       against the 0.39 to 0.42 V that the double-sideband top puts there at 0 dBm.
+     - blocker
+     - An RC-CR pair of 200 ohm differential (lo_quadrature) matched to the port by a
+       0.423 nH series coil a side, a polyphase stage behind it (lo_polyphase), and
+       half coils to lob at the outputs of both stages, tuned above the loads'
+       resonance. The bases get 0.425 V or more over the band at every corner, small
+       signal, and 0.45 V or more in operation at 21.6 GHz.
+     - Rows iq_lo_drive_i, iq_lo_drive_q and iq_lo_drive_band of the quadrature top;
+       the block rows of lo_quadrature and lo_polyphase.
+   * - R29
+     - The image-rejection budget went to the LO network alone.
+     - serious
+     - The network gets at most 1 degree and the cores' gains at most 0.2 dB apart.
+       A single RC-CR stage of kit devices left 1.8 dB between the phases at the res
+       and cap corners and 28.2 dB of rejection at fast_cold (design notes), so the
+       polyphase stage was added.
+     - Rows iq_image_rejection (every corner), iq_image_rejection_mismatch (10
+       samples at typical), iq_core_balance and iq_lo_phase.
+   * - R30
+     - LO followers broke the low-power budget.
+     - serious
+     - A passive network, and budgets of 40 and 24 mW at typical.
+     - Rows iq_power_hl and iq_power_lp.
+   * - R31
+     - A second top with its own enable runs at five corners cannot fit CI's time.
+     - serious
+     - The variant's enable, power-down and start-up rows run at their governing
+       corner only, each with its reason, and ``make iq-corners`` runs them at all
+       five outside CI.
+     - The CI log's time; ``make iq-corners``.
+   * - R32
+     - The tank cannot be retuned inside lc_load for the second core.
+     - serious
+     - Half coils of 0.335 nH in the variant's top in place of the planned 0.37 nH,
+       which put typical at 23.13 GHz. The common-mode damping holds with 1.84 mS at
+       worst. The peak misses its window at fast_cold (signoff/pending).
+     - Rows iq_tank_peak, iq_output_stability and iq_conversion_gain_hl and _lp.
    * - R33
      - The null at slow_hot in high-linearity read 0.291 nominal, and two of five
        fixed-seed samples exceeded 0.3 (0.309 and 0.319).

@@ -1,5 +1,6 @@
 """Single-sideband gain, image rejection and LO quadrature from one iq_upconv record"""
 import argparse
+import sys
 
 import numpy as np
 
@@ -31,11 +32,16 @@ def measure(record, periods=4):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the output spectrum to this PNG")
     args = run_folder(parser, argv)
-    figures = measure(read_wrdata(f"{args.folder}/iq_upconv.txt"))
+    record = read_wrdata(f"{args.folder}/iq_upconv.txt")
+    figures = measure(record)
     for name in ("gain_db", "image_rejection_db", "power_mw", "lo_leak_dbm", "lsb_dbm",
                  "pout_dbm", "lo_i_v", "lo_q_v", "lo_imbalance_db", "lo_phase_error_deg"):
         print(f"{name} = {figures[name]:.4f}")
+    if args.plot:
+        upconv.plot_spectrum(record, args.plot)
+        print(f"spectrum written to {args.plot}", file=sys.stderr)
 
 
 if __name__ == "__main__":

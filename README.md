@@ -106,6 +106,66 @@ The figures come from `signoff run` of each configuration in the clean-clone CI 
 
 CI passed (10 passed, 0 failed) in 32 min 53 s on 8 cores in the clean-clone run of commit 5fca6e9 (`bash .ci/run` with an empty HOME, timed with `time`: 133.5 minutes of user CPU, 1.1 of system). For its first 25 minutes a stale run of an earlier commit was still simulating on the same machine, so the wall time is inflated; the earlier clean-clone run of commit 59b3672, alone on the machine, took 20 min 53 s and 124 CPU minutes. In the run of 5fca6e9, `signoff run signoff/prolinea.toml` took 1900 s, and the other configurations ran beside it (crossings.toml 94 s, mixer_core.toml 71 s, ef_buffer.toml 47 s, lo_input.toml 40 s, if_input.toml 38 s, lc_load.toml 37 s). In the run of 59b3672 the spec runs spent 105 minutes of one core by the file times of their run folders: compression 33, enable 28, the model bench 23 and upconv 7, and the longest single runs were the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. The run before this work (commit 8cb19bb, class-A followers) took 30 min 57 s and 173 core-minutes. The compression and enable runs took less than half their earlier core time; the cause was not looked into, and the machine's load differs between runs. `make upconv` in a fresh clone with an empty HOME and nothing built before it exits 0 in 55 s.
 
+## Quadrature variant
+
+`prolinea_iq` (spice/prolinea_iq.spice) is a single-sideband up-converter built from the same leaves. Two cores, I and Q, share one tank and the output stage, and their lower sidebands cancel while the upper ones add. `prolinea` and its signed-off rows are unchanged.
+
+```
+ ifi_p/n ──> if_input ──> mixer_core (I) ──┐
+ ifq_p/n ──> if_input ──> mixer_core (Q) ──┴──> tank ──> ef_buffer ──> rf_p/n
+                          collectors crossed    0.335 nH half coils
+ lo_p/n ──> series coils ──> lo_quadrature ──> lo_polyphase ──> I and Q quad bases
+            0.423 nH          RC-CR pair       one RC stage     (Q inverted)
+ en, hl ──> mixer_ctrl ──> bias_gen ──> biases of both cores
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| ifi_p, ifi_n | in | IF I at 2.4 GHz, 100 ohm differential, DC blocked on chip |
+| ifq_p, ifq_n | in | IF Q at 2.4 GHz, 100 ohm differential, lagging IF I by 90 degrees for the upper sideband |
+| lo_p, lo_n, rf_p, rf_n, en, hl, vdd, vss | | as in `prolinea` |
+
+The LO network is passive. lo_quadrature is an RC-CR pair of 200 ohm differential, whose Q output is exactly jwRC times its I output whatever their common load, and a 0.423 nH series coil a side matches its 100 - j100 ohm input to the port. The kit's rppd and cmim move the product RC about 15 % at the res and cap corners, which left 1.8 dB between the phases, so lo_polyphase, one RC polyphase stage, follows it and cuts that to 0.17 dB. Half coils from each output of both stages to lob resonate the loads and carry the quads' base bias. The variant needs ten coils besides the tank's and the degeneration coils, all lumped models with a quality factor of 12.
+
+The figures below come from a clean-clone `signoff run signoff/prolinea_iq.toml` of commit e2052cc (8 cores, 8 min 43 s, 63 CPU minutes): mixer_core, ef_buffer, lc_load, if_input, lo_quadrature and lo_polyphase extracted from their layouts, bias_gen and mixer_ctrl from their schematics. Each is the worst over the five corners, at 0 dBm LO, with both IF ports at -20 dBm in quadrature into 100 ohm. The gain is the upper sideband over one IF port's available power.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| iq_conversion_gain_hl | at least +3 dB | +9.57 dB | slow_hot |
+| iq_conversion_gain_lp | at least 0 dB | +4.88 dB | slow_hot |
+| iq_image_rejection | at least 30 dB | 45.4 dB | fast_cold, low-power |
+| iq_image_rejection_mismatch, 10 samples | at least 25 dB | 42.7 dB | typical |
+| iq_core_balance, each core alone | at most 0.2 dB | 0.050 dB | typical |
+| iq_lo_drive_i and _q, in operation at 21.6 GHz | at least 0.35 V | 0.441 and 0.435 V | slow_hot |
+| iq_lo_drive_band, small signal, 21.6 to 21.85 GHz | at least 0.35 V | 0.409 V | slow_hot |
+| iq_lo_phase, 21.6 to 21.85 GHz | at most 1 degree | 0.018 degrees | slow_hot |
+| iq_lo_return_loss | at least 10 dB | 21.1 dB | slow_hot |
+| iq_op1db_hl | at least -6 dBm | -2.85 dBm | slow_hot |
+| iq_quad_vce, at the 1 dB point | at most 1.6 V | 1.244 V | fast_cold |
+| iq_quad_vce_window, +3 dBm LO into 120 ohm | at most 1.6 V | 1.304 V | fast_cold |
+| iq_lo_leakage, 10 samples | at most -20 dBm | -30.7 dBm | typical |
+| iq_power_hl and _lp, typical | at most 40 and 24 mW | 34.36 and 20.04 mW | typical |
+| iq_enable_time, slow_hot only | at most 100 ns | 66.3 ns | low-power |
+| iq_powerdown_current, fast_hot only | at most 10 uA | 6.02 uA | |
+| iq_bias_startup, slow_hot only | at most 100 ns | 99.4 ns | low-power |
+| iq_output_stability | at least 0 mS | 1.98 mS | fast_cold |
+| iq_tank_peak | 23.2 to 24.8 GHz | 25.26 GHz, missed | fast_cold |
+
+At typical in high-linearity the gain is +14.92 dB and the lower sideband 61.0 dB below the upper one (`make iq-upconv`). The enable, power-down and start-up rows run at their governing corner only, each with its reason in signoff/parts/iq_control.toml, and `make iq-corners` runs them at all five outside CI (doc/datasheet.rst gives its figures). The start-up row holds by 0.6 ns: the least replica current charges four DC blocks on vb1. The tank's peak misses at fast_cold, as in `prolinea`, and stands in signoff/pending. A planted fault with the Q core's collectors wired straight is caught by iq_image_rejection (-51.3 dB).
+
+| Block | Size | Row of its own configuration | Worst, extracted |
+|---|---|---|---|
+| lo_quadrature | 38.5 by 100.5 um, p and n mirror-symmetric, I and Q branches of equal length | phase of its outputs, at most 1 degree; drive at the bases behind the polyphase stage, at least 0.35 V; return loss, at least 10 dB | 0.050 degrees, 0.401 V, 20.5 dB |
+| lo_polyphase | 60.5 by 71.4 um, four alike rows with shielded cross tracks | phase at most 1 degree and imbalance at most 0.3 dB at the bases, drive at least 0.35 V | 0.024 degrees, 0.165 dB, 0.414 V |
+
+The block figures come from `signoff run signoff/lo_quadrature.toml` and `signoff run signoff/lo_polyphase.toml` on the working tree before commit e2052cc, whose circuit is the same. Each block bench loads its cell as the top does, with stand-ins of 20 fF and 2 kohm a side for the quad bases.
+
+![Spectrum of the quadrature top, from make iq-upconv](doc/img/iq_spectrum.png)
+
+![lo_quadrature layout, from make layout](doc/img/lo_quadrature_layout.png)
+
+![lo_polyphase layout, from make layout](doc/img/lo_polyphase_layout.png)
+
 ## Commands
 
 Run the main job, the upconv bench at the typical corner. It prints the conversion gain and supply power in both ranges and writes the output spectrum to build/upconv_spectrum.png:
@@ -130,6 +190,8 @@ Pass the tests (the known-answer tests of the measurement code, the model and th
 | `make ds-benefit` | Runs the twotone, upconv and compression benches at typical and slow_hot in high-linearity, on this tree and on a copy with the secondary gate bias tied to vss (a test patch), and writes the table of what the derivative-superposition stage buys at the port to build/ds_benefit/table.rst |
 | `make crossings` | Runs each row's bench once at six crossing corners outside CI (`SCHEMATIC=1` for the core's schematic) |
 | `make mismatch` | Runs the leakage bench over 100 samples at typical and the compression bench over 20 at slow_cold |
+| `make iq-upconv` | Runs the quadrature top's upconversion at the typical corner in both ranges and writes its spectrum to doc/img/iq_spectrum.png |
+| `make iq-corners` | Runs the quadrature top's enable, power-down and start-up benches at all five corners outside CI, into build/iq_corners |
 
 ## Tools
 
