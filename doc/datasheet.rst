@@ -477,6 +477,78 @@ RF and bias lines) stay estimates in the top until a top-level layout exists.
 
 .. image:: img/if_input_layout.png
 
+Quadrature variant
+------------------
+
+``prolinea_iq`` is a single-sideband up-converter from the same leaves. Two cores
+share one tank and the output stage, IF I drives one and IF Q, lagging IF I by 90
+degrees, the other, and the lower sidebands cancel. Its pins are those of
+``prolinea`` with the IF port doubled (``ifi_p``, ``ifi_n``, ``ifq_p``, ``ifq_n``,
+each 100 ohm differential and DC blocked). The LO reaches the quads through a
+passive network, an RC-CR pair (lo_quadrature) matched to the port by a 0.423 nH
+series coil a side and followed by one RC polyphase stage (lo_polyphase), with half
+coils to lob at the outputs of both stages. The tank's half coils are 0.335 nH.
+
+The figures are the worst over the five corners from a clean-clone
+``signoff run signoff/prolinea_iq.toml`` of commit e2052cc, with mixer_core,
+ef_buffer, lc_load, if_input, lo_quadrature and lo_polyphase extracted and the bias
+generator and control logic from their schematics, at 0 dBm LO with both IF ports at
+-20 dBm into 100 ohm. The gain is the upper sideband over one IF port's available
+power.
+
+====================================  ===============  ==============  =============
+Quantity                              Limit            Worst           Where
+====================================  ===============  ==============  =============
+Conversion gain, high-linearity       >= +3 dB         +9.57 dB        slow_hot
+Conversion gain, low-power            >= 0 dB          +4.88 dB        slow_hot
+Image rejection                       >= 30 dB         45.4 dB         fast_cold, lp
+Image rejection, 10 samples           >= 25 dB         42.7 dB         typical
+Gain of the I core against the Q core <= 0.2 dB        0.050 dB        typical
+LO at the quad bases, 21.6 GHz        >= 0.35 V        0.435 V         slow_hot
+LO phase error, 21.6 to 21.85 GHz     <= 1 degree      0.018 degrees   slow_hot
+LO return loss                        >= 10 dB         21.1 dB         slow_hot
+Output P1dB, high-linearity           >= -6 dBm        -2.85 dBm       slow_hot
+Quad Vce at the 1 dB point            <= 1.6 V         1.244 V         fast_cold
+Same, +3 dBm LO into 120 ohm          <= 1.6 V         1.304 V         fast_cold
+LO leakage, 10 samples                <= -20 dBm       -30.7 dBm       typical
+Supply power, typical                 <= 40 / 24 mW    34.36 / 20.04   typical
+Enable time                           <= 100 ns        66.3 ns         slow_hot, lp
+Power-down current                     <= 10 uA         6.02 uA         fast_hot
+Bias start-up                         <= 100 ns        99.4 ns         slow_hot, lp
+Least tank conductance                >= 0 mS          1.98 mS         fast_cold
+Tank peak, both quads switched        23.2 to 24.8     25.26 GHz       fast_cold
+====================================  ===============  ==============  =============
+
+The enable, power-down and start-up rows run at one corner each in CI.
+``make iq-corners`` runs them at all five (clean clone of commit df6e7ab, whose
+circuit is that of e2052cc). Away from fast_hot the power-down current is below
+1 uA and still falling when its run ends, so the post gives no figure there; the
+last values of the run are given instead.
+
+===========  ===================  ===================  =========================
+Corner       Enable, hl=1 / hl=0  Start-up, hl=1 / 0   Power-down
+===========  ===================  ===================  =========================
+typical      38.8 / 41.7 ns       58.7 / 65.6 ns       falling, 0.40 uA at end
+slow_cold    46.3 / 49.6 ns       79.5 / 79.7 ns       falling, 0.28 uA at end
+fast_hot     32.1 / 35.8 ns       52.6 / 59.9 ns       6.02 uA
+slow_hot     53.3 / 66.3 ns       84.4 / 99.4 ns       falling, 0.71 uA at end
+fast_cold    32.5 / 25.4 ns       59.4 / 59.5 ns       falling, 0.32 uA at end
+===========  ===================  ===================  =========================
+
+At typical in high-linearity the gain is +14.92 dB and the lower sideband is 61.0 dB
+below the upper one (``make iq-upconv``). In the low-power range the output stage
+compresses first, and OP1dB is about -12 dBm at fast_cold (iq_compression study run,
+no row). The tank's
+peak spreads over 2.0 GHz with the corners, as in ``prolinea``, and misses its window
+at fast_cold. The start-up row holds by 0.6 ns, because the least replica current
+charges four DC blocks on vb1.
+
+.. image:: img/iq_spectrum.png
+
+.. image:: img/lo_quadrature_layout.png
+
+.. image:: img/lo_polyphase_layout.png
+
 Open items
 ----------
 
@@ -505,6 +577,8 @@ here plainly.
   four corners. It gates nothing.
 - The noise figures are estimates from the transconductance stage alone.
 - The low-power range has no compression row.
+- The quadrature variant's tank peak misses its window at fast_cold (25.26 GHz),
+  and its start-up row holds by 0.6 ns (99.4 ns at slow_hot in low-power).
 - The worst LO leakage sample of ten is 9.0 dB inside the limit. A 100-sample
   sweep (``make mismatch``) was last run before the secondary gate was pulled
   toward a MOS diode, and its worst sample was then 3.7 dB inside.

@@ -1,6 +1,6 @@
 # Prolinea
 
-Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives a 100 ohm differential load. The transconductance stage uses improved derivative superposition: a primary MOS pair in strong inversion and a secondary pair in moderate inversion, each with its own source-degeneration coil, sized so that their third-order transconductance cancels. An npn13G2 quad takes the LO, a 24 GHz LC tank centre-tapped to the supply loads it, and push-pull npn13G2 emitter followers drive the output: each follower's NMOS sink is driven from the opposite output through a small MIM capacitor, so it pulls harder on its own output's down-swing. A temperature-flat bias generator and small control logic serve the duty-cycled radar frames. The core, both pairs and the quad, is drawn in common centroid, and the whole signal path is drawn and signed off extracted.
+Prolinea is a 24 GHz up-conversion mixer IP for automotive radar transmitters on IHP SG13G2. It moves a 2.4 GHz IF to 24 GHz with a 21.6 GHz LO and drives a 100 ohm differential load. The transconductance stage uses improved derivative superposition: a primary MOS pair in strong inversion and a secondary pair in moderate inversion, each with its own source-degeneration coil, sized so that their third-order transconductance cancels. An npn13G2 quad takes the LO, a 24 GHz LC tank centre-tapped to the supply loads it, and push-pull npn13G2 emitter followers drive the output: each follower's NMOS sink is driven from the opposite output through a small MIM capacitor, so it pulls harder on its own output's down-swing. A temperature-flat bias generator and small control logic serve the duty-cycled radar frames. The core, both pairs and the quad, is drawn in common centroid, and the whole signal path is drawn and signed off extracted. A quadrature variant, `prolinea_iq`, puts two cores on one tank and rejects the lower sideband (Quadrature variant below).
 
 ```
  if_p/n ──> if_input ──> mixer_core ─────────────> tank ──> ef_buffer ──> rf_p/n
