@@ -489,8 +489,9 @@ passive network, an RC-CR pair (lo_quadrature) matched to the port by a 0.423 nH
 series coil a side and followed by one RC polyphase stage (lo_polyphase), with half
 coils to lob at the outputs of both stages. The tank's half coils are 0.335 nH.
 
-The figures are the worst over the five corners from a clean-clone
-``signoff run signoff/prolinea_iq.toml`` of commit e2052cc, with mixer_core,
+The figures are the worst over the five corners from
+``signoff run signoff/prolinea_iq.toml`` in the clean-clone CI run of commit
+c8084fc, with mixer_core,
 ef_buffer, lc_load, if_input, lo_quadrature and lo_polyphase extracted and the bias
 generator and control logic from their schematics, at 0 dBm LO with both IF ports at
 -20 dBm into 100 ohm. The gain is the upper sideband over one IF port's available

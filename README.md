@@ -104,7 +104,7 @@ The figures come from `signoff run` of each configuration in the clean-clone CI 
 
 ![if_input layout, from make layout](doc/img/if_input_layout.png)
 
-CI passed (10 passed, 0 failed) in 32 min 53 s on 8 cores in the clean-clone run of commit 5fca6e9 (`bash .ci/run` with an empty HOME, timed with `time`: 133.5 minutes of user CPU, 1.1 of system). For its first 25 minutes a stale run of an earlier commit was still simulating on the same machine, so the wall time is inflated; the earlier clean-clone run of commit 59b3672, alone on the machine, took 20 min 53 s and 124 CPU minutes. In the run of 5fca6e9, `signoff run signoff/prolinea.toml` took 1900 s, and the other configurations ran beside it (crossings.toml 94 s, mixer_core.toml 71 s, ef_buffer.toml 47 s, lo_input.toml 40 s, if_input.toml 38 s, lc_load.toml 37 s). In the run of 59b3672 the spec runs spent 105 minutes of one core by the file times of their run folders: compression 33, enable 28, the model bench 23 and upconv 7, and the longest single runs were the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. The run before this work (commit 8cb19bb, class-A followers) took 30 min 57 s and 173 core-minutes. The compression and enable runs took less than half their earlier core time; the cause was not looked into, and the machine's load differs between runs. `make upconv` in a fresh clone with an empty HOME and nothing built before it exits 0 in 55 s.
+CI passed (13 passed, 0 failed) in 40 min 43 s on 8 cores in the clean-clone run of commit c8084fc (`bash .ci/run` with an empty HOME, timed with `time`: 276.4 minutes of user CPU, 2.2 of system), over the 30 minutes that CI aims at (signoff/pending). `signoff run signoff/prolinea.toml` took 2395 s (spec 1969 s, faults 425 s), and `signoff run signoff/prolinea_iq.toml` took 1857 s beside it, with the block configurations (crossings.toml 132 s, mixer_core.toml 99 s, ef_buffer.toml 73 s, lo_quadrature.toml 67 s, lo_polyphase.toml 62 s, lc_load.toml 60 s, lo_input.toml 59 s, if_input.toml 57 s). Alone on 8 cores, the run of prolinea_iq.toml on commit e2052cc took 8 min 43 s and 63 CPU minutes, and the earlier clean-clone CI run of commit 59b3672, before the variant, took 20 min 53 s and 124 CPU minutes. The two large configurations each use every core, so beside each other they run 16 simulations on 8 cores, which costs CPU time as well as wall time. Every row that the runs of c8084fc and 59b3672 both judge gives the same figure to the last digit. In the run of 59b3672 the spec runs spent 105 minutes of one core by the file times of their run folders: compression 33, enable 28, the model bench 23 and upconv 7, and the longest single runs were the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. `make upconv` in a fresh clone with an empty HOME and nothing built before it exits 0 in 55 s.
 
 ## Quadrature variant
 
@@ -127,7 +127,7 @@ CI passed (10 passed, 0 failed) in 32 min 53 s on 8 cores in the clean-clone run
 
 The LO network is passive. lo_quadrature is an RC-CR pair of 200 ohm differential, whose Q output is exactly jwRC times its I output whatever their common load, and a 0.423 nH series coil a side matches its 100 - j100 ohm input to the port. The kit's rppd and cmim move the product RC about 15 % at the res and cap corners, which left 1.8 dB between the phases, so lo_polyphase, one RC polyphase stage, follows it and cuts that to 0.17 dB. Half coils from each output of both stages to lob resonate the loads and carry the quads' base bias. The variant needs ten coils besides the tank's and the degeneration coils, all lumped models with a quality factor of 12.
 
-The figures below come from a clean-clone `signoff run signoff/prolinea_iq.toml` of commit e2052cc (8 cores, 8 min 43 s, 63 CPU minutes): mixer_core, ef_buffer, lc_load, if_input, lo_quadrature and lo_polyphase extracted from their layouts, bias_gen and mixer_ctrl from their schematics. Each is the worst over the five corners, at 0 dBm LO, with both IF ports at -20 dBm in quadrature into 100 ohm. The gain is the upper sideband over one IF port's available power.
+The figures below come from `signoff run signoff/prolinea_iq.toml` in the clean-clone CI run of commit c8084fc, the same to the last digit as a clean-clone run of that configuration alone on commit e2052cc: mixer_core, ef_buffer, lc_load, if_input, lo_quadrature and lo_polyphase extracted from their layouts, bias_gen and mixer_ctrl from their schematics. Each is the worst over the five corners, at 0 dBm LO, with both IF ports at -20 dBm in quadrature into 100 ohm. The gain is the upper sideband over one IF port's available power.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -158,7 +158,7 @@ At typical in high-linearity the gain is +14.92 dB and the lower sideband 61.0 d
 | lo_quadrature | 38.5 by 100.5 um, p and n mirror-symmetric, I and Q branches of equal length | phase of its outputs, at most 1 degree; drive at the bases behind the polyphase stage, at least 0.35 V; return loss, at least 10 dB | 0.050 degrees, 0.401 V, 20.5 dB |
 | lo_polyphase | 60.5 by 71.4 um, four alike rows with shielded cross tracks | phase at most 1 degree and imbalance at most 0.3 dB at the bases, drive at least 0.35 V | 0.024 degrees, 0.165 dB, 0.414 V |
 
-The block figures come from `signoff run signoff/lo_quadrature.toml` and `signoff run signoff/lo_polyphase.toml` on the working tree before commit e2052cc, whose circuit is the same. Each block bench loads its cell as the top does, with stand-ins of 20 fF and 2 kohm a side for the quad bases.
+The block figures come from `signoff run signoff/lo_quadrature.toml` and `signoff run signoff/lo_polyphase.toml` in the same CI run. Each block bench loads its cell as the top does, with stand-ins of 20 fF and 2 kohm a side for the quad bases.
 
 ![Spectrum of the quadrature top, from make iq-upconv](doc/img/iq_spectrum.png)
 
