@@ -537,10 +537,11 @@ fast_cold    32.5 / 25.4 ns       59.4 / 59.5 ns       falling, 0.32 uA at end
 ===========  ===================  ===================  =========================
 
 At typical in high-linearity the gain is +14.92 dB and the lower sideband is 61.0 dB
-below the upper one (``make iq-upconv``). In the low-power range the output stage
-compresses first, and OP1dB is about -12 dBm at fast_cold (iq_compression study run,
-no row). The tank's
-peak spreads over 2.0 GHz with the corners, as in ``prolinea``, and misses its window
+below the upper one (same CI run, extracted; ``make iq-upconv`` gives the same). In the low-power range the output stage
+compresses first: at fast_cold the OP1dB is -12.03 dBm with the tank only 0.14 dB
+compressed and the followers at 0.68 V/V (``signoff sim`` of iq_compression at
+fast_cold, hl=0, 0 dBm LO into 100 ohm, on commit fa62a18, extracted; no row holds
+it). The tank's peak spreads over 2.0 GHz with the corners, as in ``prolinea``, and misses its window
 at fast_cold. The start-up row holds by 0.6 ns, because the least replica current
 charges four DC blocks on vb1.
 

@@ -856,7 +856,8 @@ Common mode of the quadrature top's tank
 
 With the RC-CR network's outputs wired straight to the bases, the tank of the
 quadrature top showed -1.26 mS at 27.5 GHz in common mode at typical in
-high-linearity and -1.38 mS in low-power (iq_stability, extracted signal path). The I
+high-linearity and -1.38 mS in low-power (iq_stability, extracted signal path,
+runs of the working tree before commit e2052cc). The I
 bases had an inductive common-mode path through R1 and R2, the DC blocks and the
 port's series coils to the source, and a quad with an inductive base is a
 common-base stage with negative conductance at its collectors. Shorting the series
@@ -869,7 +870,8 @@ Tank of the quadrature top
 --------------------------
 
 The second core's collectors moved the tank's peak to 23.1 GHz at typical with the
-planned 0.37 nH half coils (iq_stability, extracted signal path). At 0.34 nH typical
+planned 0.37 nH half coils (iq_stability, extracted signal path, runs of the working
+tree before commit e2052cc). At 0.34 nH typical
 was centred at 24.08 GHz, but slow_hot fell to 23.12 GHz and fast_cold rose to
 25.08 GHz. At 0.335 nH typical reads 24.25 GHz and slow_hot 23.28 GHz, and fast_cold
 still reads 25.26 GHz. The corners spread the peak over 2.0 GHz against a window of
@@ -922,3 +924,22 @@ falling when the run ends at 160 ns, by more than the post's 5 % settling tolera
 so the post gives no figure there (0.31 to 0.82 uA in the last quarter of the run,
 make iq-corners). The row is set at fast_hot, where the current settles, and
 ``make iq-corners`` checks power-down at fast_hot alone.
+
+Capacitor of the I output sized from its area alone
+---------------------------------------------------
+
+The first lo_quadrature had C3 at 4.75 um, sized from the cmim's area term as half
+of the 7 um series capacitors. With its edges the kit models it as 34.6 fF against
+74.6 fF for C4, and the block bench read a phase error of 2.5 to 3.8 degrees at the
+five corners (signoff run of signoff/lo_quadrature.toml, extracted, before the
+resize). C3 is now 4.83 um and C4, C5 and the polyphase capacitors 6.85 um, which
+centres wRC at 21.7 GHz with the rppd unit's 102 ohm, and the phase error is
+0.05 degrees or less.
+
+Loop variables in the balance bench's file names
+------------------------------------------------
+
+The first iq_balance deck wrote ``balance_$core.txt``, which ngspice reads as the
+variable ``core.txt``, and compared the loop variable with ``eq``, which ngspice's
+``if`` does not take for strings. Both runs failed. The deck now loops over the
+numbers 1 and 2, compares them with ``=`` and writes ``balance_{$core}.txt``.

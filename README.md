@@ -104,7 +104,7 @@ The figures come from `signoff run` of each configuration in the clean-clone CI 
 
 ![if_input layout, from make layout](doc/img/if_input_layout.png)
 
-CI passed (13 passed, 0 failed) in 40 min 43 s on 8 cores in the clean-clone run of commit c8084fc (`bash .ci/run` with an empty HOME, timed with `time`: 276.4 minutes of user CPU, 2.2 of system), over the 30 minutes that CI aims at (signoff/pending). `signoff run signoff/prolinea.toml` took 2395 s (spec 1969 s, faults 425 s), and `signoff run signoff/prolinea_iq.toml` took 1857 s beside it, with the block configurations (crossings.toml 132 s, mixer_core.toml 99 s, ef_buffer.toml 73 s, lo_quadrature.toml 67 s, lo_polyphase.toml 62 s, lc_load.toml 60 s, lo_input.toml 59 s, if_input.toml 57 s). Alone on 8 cores, the run of prolinea_iq.toml on commit e2052cc took 8 min 43 s and 63 CPU minutes, and the earlier clean-clone CI run of commit 59b3672, before the variant, took 20 min 53 s and 124 CPU minutes. The two large configurations each use every core, so beside each other they run 16 simulations on 8 cores, which costs CPU time as well as wall time. Every row that the runs of c8084fc and 59b3672 both judge gives the same figure to the last digit. In the run of 59b3672 the spec runs spent 105 minutes of one core by the file times of their run folders: compression 33, enable 28, the model bench 23 and upconv 7, and the longest single runs were the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. `make upconv` in a fresh clone with an empty HOME and nothing built before it exits 0 in 55 s.
+CI passed (13 passed, 0 failed) in 40 min 43 s on 8 cores in the clean-clone run of commit c8084fc (`bash .ci/run` with an empty HOME, timed with `time`: 276.4 minutes of user CPU, 2.2 of system), over the 30 minutes that CI aims at (signoff/pending). `signoff run signoff/prolinea.toml` took 2395 s (spec 1969 s, faults 425 s), and `signoff run signoff/prolinea_iq.toml` took 1857 s beside it, with the block configurations (crossings.toml 132 s, mixer_core.toml 99 s, ef_buffer.toml 73 s, lo_quadrature.toml 67 s, lo_polyphase.toml 62 s, lc_load.toml 60 s, lo_input.toml 59 s, if_input.toml 57 s). Alone on 8 cores, the run of prolinea_iq.toml on commit e2052cc took 8 min 43 s and 63 CPU minutes, and the earlier clean-clone CI run of commit 59b3672, before the variant, took 20 min 53 s and 124 CPU minutes. The two large configurations each use every core, so beside each other they run 16 simulations on 8 cores, which costs CPU time as well as wall time. Every row that the runs of c8084fc and 59b3672 both judge gives the same figure to the last digit. In the run of 59b3672 the spec runs spent 105 minutes of one core by the file times of their run folders: compression 33, enable 28, the model bench 23 and upconv 7, and the longest single runs were the enable run at fast_cold in high-linearity and the power-down run at fast_hot, 261 s each. `make upconv` in a fresh clone of commit fa62a18 with an empty HOME and nothing built before it exits 0 in 70 s.
 
 ## Quadrature variant
 
@@ -151,7 +151,7 @@ The figures below come from `signoff run signoff/prolinea_iq.toml` in the clean-
 | iq_output_stability | at least 0 mS | 1.98 mS | fast_cold |
 | iq_tank_peak | 23.2 to 24.8 GHz | 25.26 GHz, missed | fast_cold |
 
-At typical in high-linearity the gain is +14.92 dB and the lower sideband 61.0 dB below the upper one (`make iq-upconv`). The enable, power-down and start-up rows run at their governing corner only, each with its reason in signoff/parts/iq_control.toml, and `make iq-corners` runs them at all five outside CI (doc/datasheet.rst gives its figures). The start-up row holds by 0.6 ns: the least replica current charges four DC blocks on vb1. The tank's peak misses at fast_cold, as in `prolinea`, and stands in signoff/pending. A planted fault with the Q core's collectors wired straight is caught by iq_image_rejection (-51.3 dB).
+At typical in high-linearity the gain is +14.92 dB and the lower sideband 61.0 dB below the upper one (same CI run, extracted; `make iq-upconv` gives the same figures and plots the spectrum). The enable, power-down and start-up rows run at their governing corner only, each with its reason in signoff/parts/iq_control.toml, and `make iq-corners` runs them at all five outside CI (doc/datasheet.rst gives its figures). The start-up row holds by 0.6 ns: the least replica current charges four DC blocks on vb1. The tank's peak misses at fast_cold, as in `prolinea`, and stands in signoff/pending. A planted fault with the Q core's collectors wired straight is caught by iq_image_rejection (-51.3 dB).
 
 | Block | Size | Row of its own configuration | Worst, extracted |
 |---|---|---|---|
