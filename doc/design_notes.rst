@@ -896,7 +896,7 @@ that wraps from aq_n to ai_p coupled 1.07 fF against 2.7 to 3.0 fF for the other
 (extracted netlist). Grounded TopMetal2 shields beside every track, grounded at the
 bottom only, and a row pitch of 16 um in place of 13 um brought the spreads to
 0.16 fF between inputs and 0.1 fF to vss, and the stage's own phase error at
-typical to 0.013 degrees (lo_polyphase block bench, extracted).
+typical to 0.013 degrees (LO network block bench of signoff/lo_polyphase.toml, extracted).
 
 TopMetal1 enclosure of TopVia1
 ------------------------------

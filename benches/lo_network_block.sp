@@ -1,11 +1,7 @@
-LO quadrature balance over the LO band
-
+LO network balance over the LO band
+.include ../build/netlist/lo_quadrature.spice
 .include ../build/netlist/lo_polyphase.spice
-
-.subckt coil a b l=1n freq=24e9 q=12
-l1 a mid {l}
-r1 mid b {2*3.14159265*freq*l/q}
-.ends coil
+.include ../spice/prolinea.spice
 
 vsup vdd 0 {vdd}
 
@@ -17,16 +13,15 @@ rlon lo_n_src lo_n 50
 xlsp lo_p lxp coil l=0.423n freq=21.6e9 q=12
 xlsn lo_n lxn coil l=0.423n freq=21.6e9 q=12
 
-xdut vdd 0 lxp lxn laip lain laqp laqn lob lo_quadrature
-
-* half coils to lob, which the LO-bias sink holds
+* quadrature network and its half coils to lob, which the LO-bias sink holds
+xquad vdd 0 lxp lxn laip lain laqp laqn lob lo_quadrature
 xlaip laip lob coil l=0.4n freq=21.6e9 q=12
 xlain lain lob coil l=0.4n freq=21.6e9 q=12
 xlaqp laqp lob coil l=0.4n freq=21.6e9 q=12
 xlaqn laqn lob coil l=0.4n freq=21.6e9 q=12
 ilob lob 0 107u
 
-* polyphase stage and its half coils, as the network drives them in the top
+* polyphase stage and its half coils, as in the top
 xpoly laip lain laqp laqn loip loin loqp loqn 0 lo_polyphase
 xlbip loip lob coil l=0.4n freq=21.6e9 q=12
 xlbin loin lob coil l=0.4n freq=21.6e9 q=12
@@ -56,8 +51,12 @@ let drive_i = vecmin(mag(vi))
 let drive_q = vecmin(mag(vq))
 let drive = min(drive_i, drive_q)
 
-* phase and amplitude of Q against I at the network's own outputs
-let ratio = (v(laqp) - v(laqn)) / (v(laip) - v(lain))
+* phase of Q against I at the quadrature network's own outputs
+let ratio_network = (v(laqp) - v(laqn)) / (v(laip) - v(lain))
+let network_phase_error = vecmax(abs(180 / pi * ph(ratio_network) - 90))
+
+* phase and amplitude of Q against I at the bases
+let ratio = vq / vi
 let phase_error = vecmax(abs(180 / pi * ph(ratio) - 90))
 let imbalance = vecmax(abs(db(ratio)))
 
@@ -69,6 +68,7 @@ let return_loss = vecmin(-db(gamma))
 echo "base_i_v = $&drive_i"
 echo "base_q_v = $&drive_q"
 echo "base_v = $&drive"
+echo "network_phase_error_deg = $&network_phase_error"
 echo "phase_error_deg = $&phase_error"
 echo "imbalance_db = $&imbalance"
 echo "return_loss_db = $&return_loss"

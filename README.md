@@ -158,7 +158,7 @@ At typical in high-linearity the gain is +14.92 dB and the lower sideband 61.0 d
 | lo_quadrature | 38.5 by 100.5 um, p and n mirror-symmetric, I and Q branches of equal length | phase of its outputs, at most 1 degree; drive at the bases behind the polyphase stage, at least 0.35 V; return loss, at least 10 dB | 0.050 degrees, 0.401 V, 20.5 dB |
 | lo_polyphase | 60.5 by 71.4 um, four alike rows with shielded cross tracks | phase at most 1 degree and imbalance at most 0.3 dB at the bases, drive at least 0.35 V | 0.024 degrees, 0.165 dB, 0.414 V |
 
-The block figures come from `signoff run signoff/lo_quadrature.toml` and `signoff run signoff/lo_polyphase.toml` in the same CI run. Each block bench loads its cell as the top does, with stand-ins of 20 fF and 2 kohm a side for the quad bases.
+The block figures come from `signoff run signoff/lo_quadrature.toml` and `signoff run signoff/lo_polyphase.toml` in the same CI run. Both configurations run one bench of the whole LO network (benches/lo_network_block.sp), from the port's series coils to stand-ins of 20 fF and 2 kohm a side for the quad bases, with their own block extracted and the other from its schematic. The CI run used two copies of that bench, one for each configuration; the shared bench, which replaced them after that run, gives the same figures to the last digit (`signoff run` of each configuration on the tree that made the change).
 
 ![Spectrum of the quadrature top, from make iq-upconv](doc/img/iq_spectrum.png)
 
