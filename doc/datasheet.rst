@@ -198,7 +198,7 @@ each corner to block runs of the same CI run.
      - 0.723 mS
      - fast_cold, low-power
      - extracted
-   * - Bias start-up, supply ramp and en edge
+   * - Bias start-up, supply rising in 100 ns, and en edge
      - at most 100 ns
      - 78.1 ns
      - slow_cold
@@ -226,6 +226,10 @@ high-linearity range the gain is +10.17 dB, the lower sideband is 10.2 dB below 
 upper one at the output, and the OP1dB is -1.55 dBm. The low-power range has no
 compression row, and its OP1dB is -12.50 dBm at typical and -13.98 dBm at slow_hot
 (compression bench, extracted signal path, ``make compression-plot``).
+The start-up figures hold for a supply that rises from 0 V in 100 ns, as the
+start-up benches ramp it. A supply that rises in about 1 ns keeps the secondary
+gate's PTAT core from its start-up kick, and at slow_cold the bias then takes longer
+than 100 ns to settle.
 
 Corners
 -------
@@ -497,28 +501,28 @@ generator and control logic from their schematics, at 0 dBm LO with both IF port
 -20 dBm into 100 ohm. The gain is the upper sideband over one IF port's available
 power.
 
-====================================  ===============  ==============  =============
-Quantity                              Limit            Worst           Where
-====================================  ===============  ==============  =============
-Conversion gain, high-linearity       >= +3 dB         +9.57 dB        slow_hot
-Conversion gain, low-power            >= 0 dB          +4.88 dB        slow_hot
-Image rejection                       >= 30 dB         45.4 dB         fast_cold, lp
-Image rejection, 10 samples           >= 25 dB         42.7 dB         typical
-Gain of the I core against the Q core <= 0.2 dB        0.050 dB        typical
-LO at the quad bases, 21.6 GHz        >= 0.35 V        0.435 V         slow_hot
-LO phase error, 21.6 to 21.85 GHz     <= 1 degree      0.018 degrees   slow_hot
-LO return loss                        >= 10 dB         21.1 dB         slow_hot
-Output P1dB, high-linearity           >= -6 dBm        -2.85 dBm       slow_hot
-Quad Vce at the 1 dB point            <= 1.6 V         1.244 V         fast_cold
-Same, +3 dBm LO into 120 ohm          <= 1.6 V         1.304 V         fast_cold
-LO leakage, 10 samples                <= -20 dBm       -30.7 dBm       typical
-Supply power, typical                 <= 40 / 24 mW    34.36 / 20.04   typical
-Enable time                           <= 100 ns        66.3 ns         slow_hot, lp
-Power-down current                     <= 10 uA         6.02 uA         fast_hot
-Bias start-up                         <= 100 ns        99.4 ns         slow_hot, lp
-Least tank conductance                >= 0 mS          1.98 mS         fast_cold
-Tank peak, both quads switched        23.2 to 24.8     25.26 GHz       fast_cold
-====================================  ===============  ==============  =============
+===================================================  ===============  ==============  =============
+Quantity                                             Limit            Worst           Where
+===================================================  ===============  ==============  =============
+Conversion gain, high-linearity                      >= +3 dB         +9.57 dB        slow_hot
+Conversion gain, low-power                           >= 0 dB          +4.88 dB        slow_hot
+Image rejection                                      >= 30 dB         45.4 dB         fast_cold, lp
+Image rejection, 10 samples                          >= 25 dB         42.7 dB         typical
+Gain of the I core against the Q core                <= 0.2 dB        0.050 dB        typical
+LO at the quad bases, 21.6 GHz                       >= 0.35 V        0.435 V         slow_hot
+LO phase error, 21.6 to 21.85 GHz                    <= 1 degree      0.018 degrees   slow_hot
+LO return loss                                       >= 10 dB         21.1 dB         slow_hot
+Output P1dB, high-linearity                          >= -6 dBm        -2.85 dBm       slow_hot
+Quad Vce at the 1 dB point                           <= 1.6 V         1.244 V         fast_cold
+Same, +3 dBm LO into 120 ohm                         <= 1.6 V         1.304 V         fast_cold
+LO leakage, 10 samples                               <= -20 dBm       -30.7 dBm       typical
+Supply power, typical                                <= 40 / 24 mW    34.36 / 20.04   typical
+Enable time                                          <= 100 ns        66.3 ns         slow_hot, lp
+Power-down current                                   <= 10 uA         6.02 uA         fast_hot
+Bias start-up, supply rising in 100 ns, and en edge  <= 100 ns        99.4 ns         slow_hot, lp
+Least tank conductance                               >= 0 mS          1.98 mS         fast_cold
+Tank peak, both quads switched                       23.2 to 24.8     25.26 GHz       fast_cold
+===================================================  ===============  ==============  =============
 
 The enable, power-down and start-up rows run at one corner each in CI.
 ``make iq-corners`` runs them at all five (clean clone of commit df6e7ab, whose

@@ -346,6 +346,12 @@ A finding whose test is not built yet names the pending entry that holds it open
      - minor
      - The block bench reads each sink.
      - Rows sink_ratio_p_hl and sink_ratio_n_hl in ef_buffer's configuration.
+   * - M4
+     - A supply rising in 1 ns denies the secondary PTAT core its start-up kick; at
+       slow_cold the bias takes over 100 ns to settle.
+     - note
+     - None; the documents name the 100 ns rise.
+     - No bench ramps faster than 100 ns.
    * - C1
      - At the slow cold crossings the secondary pair over-cancels the primary's gm3:
        null ratio 0.34 at ss_bcs_cold and 0.41 at ss_high_cold, high-linearity

@@ -40,7 +40,7 @@ An earlier clean-clone CI run, of commit 59b3672, ran with the output stage's ro
 | Power-down supply current | at most 10 uA | extracted | 4.21 uA | fast_hot | |
 | LO leakage at the RF port, 10 mismatch samples | at most -20 dBm | extracted | -29.0 dBm | typical, hl=1, sample 2 | -54.4 dBm |
 | Least tank-node conductance, 1 to 100 GHz | at least 0 mS | extracted | 0.723 mS | fast_cold, hl=0 | 2.19 mS |
-| Bias start-up, supply ramp and en edge | at most 100 ns | schematic | 78.1 ns | slow_cold | 49.9 ns |
+| Bias start-up, supply rising in 100 ns, and en edge | at most 100 ns | schematic | 78.1 ns | slow_cold | 49.9 ns |
 | Model against transistors, conversion gain | within 1 dB | model and extracted | 0.29 dB | fast_cold, hl=0 | 0.07 dB |
 | Control logic bench, RTL and gates | 0 failures | RTL and synthesised gates | 0 | | |
 | Control logic routed | 0 violations | routed layout | 0 | | |
@@ -147,7 +147,7 @@ The figures below come from `signoff run signoff/prolinea_iq.toml` in the clean-
 | iq_power_hl and _lp, typical | at most 40 and 24 mW | 34.36 and 20.04 mW | typical |
 | iq_enable_time, slow_hot only | at most 100 ns | 66.3 ns | low-power |
 | iq_powerdown_current, fast_hot only | at most 10 uA | 6.02 uA | |
-| iq_bias_startup, slow_hot only | at most 100 ns | 99.4 ns | low-power |
+| iq_bias_startup, supply rising in 100 ns, and en edge, slow_hot only | at most 100 ns | 99.4 ns | low-power |
 | iq_output_stability | at least 0 mS | 1.98 mS | fast_cold |
 | iq_tank_peak | 23.2 to 24.8 GHz | 25.26 GHz, missed | fast_cold |
 
