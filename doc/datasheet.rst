@@ -227,9 +227,12 @@ upper one at the output, and the OP1dB is -1.55 dBm. The low-power range has no
 compression row, and its OP1dB is -12.50 dBm at typical and -13.98 dBm at slow_hot
 (compression bench, extracted signal path, ``make compression-plot``).
 The start-up figures hold for a supply that rises from 0 V in 100 ns, as the
-start-up benches ramp it. A supply that rises in about 1 ns keeps the secondary
-gate's PTAT core from its start-up kick, and at slow_cold the bias then takes longer
-than 100 ns to settle.
+start-up benches ramp it (from 10 mV, where the simulator finds an operating point).
+A supply that rises in about 1 ns keeps the secondary gate's PTAT core from its
+start-up kick, and at slow_cold the bias then takes longer than 100 ns to settle
+(263 ns in low-power, from a transient of the whole top with the signal path
+extracted and the bias generator and control logic from their netlists, run outside
+the project's benches and not repeated for this datasheet).
 
 Corners
 -------

@@ -943,3 +943,12 @@ The first iq_balance deck wrote ``balance_$core.txt``, which ngspice reads as th
 variable ``core.txt``, and compared the loop variable with ``eq``, which ngspice's
 ``if`` does not take for strings. Both runs failed. The deck now loops over the
 numbers 1 and 2, compares them with ``=`` and writes ``balance_{$core}.txt``.
+
+Lock check in a clone away from the shared folder
+-------------------------------------------------
+
+A clean clone of commit ce29f25 made under /tmp ran ``signoff run`` with its lock
+check at N/A, "there is no ../shared/lock, so nothing was compared", and CI went
+on; that run was stopped. Cloned beside the shared folder, the same commit's lock
+check passed (2 of 2 items in signoff/prolinea.toml) and CI passed. Clean-clone CI
+runs are made beside the shared folder, so that the lock is compared.

@@ -347,11 +347,11 @@ A finding whose test is not built yet names the pending entry that holds it open
      - The block bench reads each sink.
      - Rows sink_ratio_p_hl and sink_ratio_n_hl in ef_buffer's configuration.
    * - M4
-     - A supply rising in 1 ns denies the secondary PTAT core its start-up kick; at
-       slow_cold the bias takes over 100 ns to settle.
+     - 1 ns supply rise: secondary PTAT core misses its start-up kick; bias settles
+       in 263 ns at slow_cold, low-power (whole top, signal path extracted, no bench).
      - note
-     - None; the documents name the 100 ns rise.
-     - No bench ramps faster than 100 ns.
+     - None to the circuit; the documents name the 100 ns rise.
+     - None.
    * - C1
      - At the slow cold crossings the secondary pair over-cancels the primary's gm3:
        null ratio 0.34 at ss_bcs_cold and 0.41 at ss_high_cold, high-linearity
